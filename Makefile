@@ -1,0 +1,54 @@
+# zapkhn build, simulation and sign-off
+CONFIG := signoff/zapkhn.toml
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CORNER ?= typ
+SEED ?= 0
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd
+
+all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest
+
+build/rtl/zapkhn_seq.vvp: rtl/zapkhn_seq.sv tb/zapkhn_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -s zapkhn_seq_cosim -o $@ tb/zapkhn_seq_cosim.sv rtl/zapkhn_seq.sv
+
+test: all pytest signoff
+
+pytest: all
+	python3 -m pytest -q tests
+
+# every configuration except the limits files that they include
+signoff: all
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config; \
+	done
+
+sim: all
+	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) $(AT)
+
+wake: all
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
+
+mc: all
+	signoff sim $(CONFIG) mc --seed $(SEED)
+
+handcalc: all
+	signoff sim $(CONFIG) ddcc_v ddcc_i ac --corner $(CORNER) $(AT) || true
+	python3 -m zapkhn.handcalc build/signoff/zapkhn.sim.ddcc_v+ddcc_i+ac/spec
+
+# datasheet plots from the last whole sign-off run
+plots: all
+	$(VENV)/bin/pip install --quiet matplotlib
+	python3 -m zapkhn.plots build/signoff/zapkhn/spec doc
+
+# parts not built yet fail rather than pass
+layout drc lvs pex model-check sweep-thd:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1

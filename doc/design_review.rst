@@ -1,0 +1,88 @@
+Plan review
+===========
+
+The architecture of zapkhn was reviewed before design by reviewers who had no part in it, working
+concrete cases through the plan. A second review of the plan added case S1. Every finding below held
+for the plan and was accepted. The last column names the test or run that covers it, and says
+plainly where that test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The Z copies carry the X-node capacitive current, so alpha(s) = 1 + s R C_X. With 5 kohm and
+       0.4 pF the BP centre fell to 10.5 MHz with Q 0.66 and HP was 1.4 dB low at 45 MHz.
+     - serious
+     - R is 2.5 kohm, C1 and C2 are predistorted for the alpha lead and the beta lag.
+     - ddcc_i measures alpha(s) and C_X, and zapkhn.handcalc prints them beside the hand
+       calculation. Rows f0_typ, bp_q and response of the ac bench.
+   * - R2
+     - With matched Z copies the open-loop X pole (R C_X) kept a 350 MHz follower out of reach, and
+       short copies failed the offset row.
+     - serious
+     - R of 2.5 kohm, follower budget derived from the X pole, copies specified by length.
+     - loop bench (row loop_pm), ac rows at every corner, mc bench (row lp_offset).
+   * - R3
+     - The cutoff budget took the LP -3 dB frequency as f0. With Q from 0.64 to 0.80, ff reached
+       15.3 MHz and ss 7.9 MHz.
+     - serious
+     - Cutoff budgeted from the full D(s), Q held near 0.707 at the corners.
+     - Rows lp_cutoff and bp_q at every corner. The crossing runs of ss transistors with bcs
+       passives and ff transistors with wcs passives are not made yet.
+   * - R4
+     - A scalar model read 12.4 MHz where the transistors gave 10.1 to 11.8 MHz.
+     - serious
+     - The model carries beta poles, alpha with its C_X zero, C_Y and C_X.
+     - Not built yet: the model and its row model_cutoff are on the pending list.
+   * - R5
+     - 50 um2 input devices used the whole offset allowance.
+     - moderate
+     - Input devices of at least 65 um2 (67 um2 drawn), mirror loads of at least 50 um2 (56 um2).
+     - mc bench, row lp_offset, 30 samples.
+   * - R6
+     - A level shifter sized at ss 3.0 V does not flip at ss or sf, -40 C, DVDD 1.08 V and
+       AVDD 3.6 V, and READY still rose.
+     - serious
+     - Pull-down at least twice the pull-up at that crossing, READY gated by the readbacks.
+     - benches/lshift.sp at the crossings, recorded in doc/records/lshift_crossings.md, and the
+       stuck-readback run of tests/test_seq_cosim.py. The wake rows.
+   * - R7
+     - EN falling at 100.5 ns and rising at 119.9 ns released the state register's clear inside its
+       recovery window.
+     - moderate
+     - EN is a reset with asynchronous assertion and synchronous release.
+     - The EN pulse cases were run in Icarus outside the repository. The committed self-checking
+       bench and the flow's recovery slack are not built yet (pending).
+   * - R8
+     - The supply power-up order was undefined, so READY could rise with AVDD absent and a BOOST
+       latch could power up active.
+     - moderate
+     - Boost devices in series with ENABLE devices, every latch skewed toward OFF, READY needs the
+       readback, EN low until both supplies are up.
+     - benches/lshift_powerup.sp at 60 crossings (recorded). The pd and wake runs in both power-up
+       orders are not made yet (pending).
+   * - R9
+     - At ss and -40 C the input pairs switch fully inside the signal range.
+     - moderate
+     - Linear range VMID +- 0.2 V, pair overdrive chosen from the swing.
+     - thd bench (stretch row lp_thd). The DC sweep of IN at ss -40 C is not made yet (pending).
+   * - R10
+     - SETTLE_CYCLES of 8 let READY rise 36 ns before LP settled at the row limits.
+     - moderate
+     - SETTLE_CYCLES is 10, and the wake bench prints the LP error when READY rises.
+     - wake bench, rows wake_ready, wake_settle and lp_at_ready (the project's own, at most 1 %).
+   * - S1
+     - The model has no HOLD clamp or wake delay. After 500 ns with EN low the circuit holds LP at
+       VMID and restarts from zero state 160 to 190 ns after EN rises, while the model lets LP
+       drift through R_Z and resumes at once, so every on/off record starts wrong.
+     - serious
+     - The model gets smooth clamp conductances from BP and LP to VMID, released after the
+       sequencer's delay by a continuous EN-driven state, and one off/on transient is compared with
+       the transistors.
+     - Not built yet: the rule is in the pending row of the model.

@@ -1,0 +1,91 @@
+module zapkhn_seq #(parameter int BOOST_CYCLES = 6, parameter int SETTLE_CYCLES = 10)
+  (input logic CLK, RST_N, EN, ENABLE_RB, HOLD_RB,
+   output logic ENABLE, BOOST, HOLD, READY);
+
+  // codes are the output rows {ENABLE, BOOST, HOLD, READY}
+  typedef enum logic [3:0] {
+    OFF    = 4'b0010,
+    WAKE   = 4'b1110,
+    SETTLE = 4'b1000,
+    ON     = 4'b1001
+  } state_t;
+
+  localparam int COUNT_LAST = (BOOST_CYCLES > SETTLE_CYCLES ? BOOST_CYCLES : SETTLE_CYCLES) - 1;
+  localparam int COUNT_WIDTH = COUNT_LAST > 0 ? $clog2(COUNT_LAST + 1) : 1;
+
+  logic clear_n;
+  logic wake_meta;
+  logic run_n;
+  logic enable_rb_meta;
+  logic enable_rb_sync;
+  logic hold_rb_meta;
+  logic hold_rb_sync;
+  state_t state;
+  logic [COUNT_WIDTH-1:0] count;
+  logic [COUNT_WIDTH-1:0] count_last;
+  logic count_done;
+  logic advance;
+
+  // wake synchroniser
+  // run_n clears every other flop, which puts the release of their clear on
+  // a clock edge and never inside their recovery window
+  assign clear_n = EN & RST_N;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      wake_meta <= 1'b0;
+      run_n <= 1'b0;
+    end else begin
+      wake_meta <= 1'b1;
+      run_n <= wake_meta;
+    end
+
+  // readback synchronisers
+  // the readbacks return through the shifters with no timing relation to
+  // CLK, and each of them steers several state and counter flops
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
+      enable_rb_meta <= 1'b0;
+      enable_rb_sync <= 1'b0;
+      hold_rb_meta <= 1'b0;
+      hold_rb_sync <= 1'b0;
+    end else begin
+      enable_rb_meta <= ENABLE_RB;
+      enable_rb_sync <= enable_rb_meta;
+      hold_rb_meta <= HOLD_RB;
+      hold_rb_sync <= hold_rb_meta;
+    end
+
+  // shared cycle counter
+  assign count_last = BOOST ? COUNT_WIDTH'(BOOST_CYCLES - 1) : COUNT_WIDTH'(SETTLE_CYCLES - 1);
+  assign count_done = count == count_last;
+
+  // WAKE also waits for HOLD_RB high to catch a HOLD shifter stuck low
+  always_comb
+    case (state)
+      OFF:     advance = 1'b1;
+      WAKE:    advance = count_done & enable_rb_sync & hold_rb_sync;
+      SETTLE:  advance = count_done & ~hold_rb_sync;
+      ON:      advance = 1'b0;
+      default: advance = 1'b1;
+    endcase
+
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n) begin
+      state <= OFF;
+      count <= '0;
+    end else if (advance) begin
+      count <= '0;
+      case (state)
+        OFF:     state <= WAKE;
+        WAKE:    state <= SETTLE;
+        SETTLE:  state <= ON;
+        default: state <= OFF;
+      endcase
+    end else if (!count_done) begin
+      count <= count + 1'b1;
+    end
+
+  assign {ENABLE, BOOST, HOLD, READY} = state;
+
+endmodule

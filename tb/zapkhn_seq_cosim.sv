@@ -1,0 +1,21 @@
+`timescale 1ns / 1ps
+
+// d_cosim puts the first node of each list on the top bit
+module zapkhn_seq_cosim (
+  input  logic [4:0] pins_in,
+  output logic [3:0] pins_out
+);
+
+  zapkhn_seq sequencer (
+    .CLK       (pins_in[4]),
+    .RST_N     (pins_in[3]),
+    .EN        (pins_in[2]),
+    .ENABLE_RB (pins_in[1]),
+    .HOLD_RB   (pins_in[0]),
+    .ENABLE    (pins_out[3]),
+    .BOOST     (pins_out[2]),
+    .HOLD      (pins_out[1]),
+    .READY     (pins_out[0])
+  );
+
+endmodule

@@ -1,0 +1,132 @@
+# zapkhn datasheet
+
+## Overview
+
+zapkhn is a second-order state-variable (KHN) filter macro with simultaneous low-pass, band-pass and
+high-pass outputs at 11.25 MHz and Q 0.707, for the baseband of a duty-cycled receiver on IHP SG13G2.
+The signal path is two plus-type DDCCs on 3.3 V sg13_hv devices with two grounded rppd resistors
+(R1 = R2 = 2.5 kohm) and two grounded cap_cmim capacitors. A sequencer on the 1.2 V logic supply
+powers the filter up from EN, holds its integrators at mid-rail while the bias settles, and raises
+READY once LP is valid. With EN low the filter draws only leakage.
+
+Each DDCC has two NMOS input pairs (Y1/Y2 and Y3/X) on a PMOS mirror, a class-AB X stage with a
+floating class-AB control, and cascoded Z copies of the X output devices, so that
+VX = VY1 - VY2 + VY3 and IZ = IX. U1 forms HP = IN - BP + LP at its X node, and its Z current
+integrates on C1 into BP. U2 forms -BP at its X node, and its Z current integrates on C2 into LP.
+
+| output | transfer | sign |
+|---|---|---|
+| HP | s^2 / D(s) | non-inverting |
+| BP | (w0/Q) s / D(s) | non-inverting |
+| LP | -w0^2 / D(s) | inverting, DC gain -1 |
+
+D(s) = s^2 + s w0/Q + w0^2, with w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1 / (R2 C2)) for ideal
+conveyors. The drawn C1 (3.33 pF) and C2 (8.23 pF) are the totals less the Z-node parasitics, and
+their ratio is set below 1:2 against the Q rise that the X-follower lag causes.
+
+## Block diagram
+
+```
+  IN --> U1 (Y1 IN, Y2 BP, Y3 LP) --X-- HP, R1 to VMID --Z-- BP, C1 to VSS
+  VMID -> U2 (Y1 VMID, Y2 BP, Y3 VMID) --X-- R2 to VMID --Z-- LP, C2 to VSS
+  IBIAS -> bias (VBN, VBP, VBNC, VBPC, wake boost)
+  zapkhn_seq -> ENABLE, BOOST, HOLD -> three level shifters -> core
+  core -> ENABLE_RB, HOLD_RB -> zapkhn_seq -> READY
+```
+
+## Pins
+
+| pin | direction | domain | use |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| VSS | ground | 0 V | common ground |
+| VMID | input | 1.65 V | mid-rail, low impedance |
+| IBIAS | input | AVDD | 20 uA reference current sourced into the pin |
+| IN | input | VMID +- 0.2 V | filter input, a MOS gate |
+| LP, BP, HP | output | VMID +- 0.25 V | filter outputs |
+| CLK | input | DVDD | 50 MHz clock |
+| RST_N | input | DVDD | asynchronous reset, active low |
+| EN | input | DVDD | wake request, asynchronous |
+| READY | output | DVDD | LP settled and valid |
+
+EN must stay low until both supplies are up.
+
+## Wake and power-down
+
+| state | ENABLE | BOOST | HOLD | READY | leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser |
+| WAKE | 1 | 1 | 1 | 0 | 6 clocks, ENABLE_RB high and HOLD_RB high |
+| SETTLE | 1 | 0 | 0 | 0 | 10 clocks and HOLD_RB low |
+| ON | 1 | 0 | 0 | 1 | EN low |
+
+EN low or RST_N low clears the synchroniser and the state at once, so the macro powers down with no
+clock edge. The state leaves OFF on the clock edge after the second synchroniser flop rises. The
+readbacks pass two-flop synchronisers, and a level shifter that fails to switch keeps READY low. In
+OFF every NMOS gate line is at VSS and every PMOS gate line at AVDD, the X outputs are high-impedance,
+IBIAS is shunted to VSS and BP and LP are clamped to VMID. Each level-shifter latch powers up in its
+OFF state when DVDD is absent.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| AVDD | 3.0 to 3.6 V |
+| DVDD | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| VMID | 1.65 V from a 10 ohm source |
+| IBIAS | 20 uA |
+| load on each output | the input of a second section |
+
+## Electrical characteristics
+
+All figures come from the whole sign-off run of signoff/zapkhn.toml on the schematic netlists (no
+layout is drawn yet), with IN fed through 1 kohm, LP loaded by a second section and BP and HP each by
+a powered DDCC input. Corners: typ (tt, 3.3 V, 27 C), ss (ss, 3.0 V, -40 C, passives wcs), ff (ff,
+3.6 V, 85 C, passives bcs).
+
+| parameter | condition | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| LP -3 dB frequency | ss, typ, ff | 9.43 | 11.68 | 15.04 | 8.0 to 14.5 MHz | schematic, ac |
+| Q from BP | ss, typ, ff | 0.754 | 0.782 | 0.842 | 0.60 to 0.85 | schematic, ac |
+| BP centre frequency | typ | | 11.27 MHz | | 10.7 to 11.8 MHz | schematic, ac |
+| LP gain at 100 kHz | ss, typ, ff | -0.003 | -0.002 | -0.002 dB | +-0.5 dB | schematic, ac |
+| response error | ss, typ, ff | 1.47 | 1.80 | 2.51 dB | at most 1 dB | schematic, ac |
+| X-follower phase margin | ss, typ, ff | 39.5 | 46.1 | 53.7 deg | at least 45 | schematic, loop |
+| EN to READY | ss, typ, ff | 379 | 379 | 379 ns | at most 500 | schematic, wake |
+| EN to LP within 1 % | 100 mV step | 360 | 360 | 392 ns | at most 500 | schematic, wake |
+| LP error at READY | ss, typ, ff | 0.52 | 0.52 | 2.99 % | at most 1 | schematic, wake |
+| AVDD current, ready | typ | | 1.097 mA | | at most 2.4 | schematic, iq |
+| AVDD current, EN low | ff | | 5.4 nA | | at most 1 uA | schematic, pd |
+| LP offset, abs mean + 3 sigma | typ, 30 samples | | 14.9 mV | | at most 20 | schematic, mc |
+| LP noise, 1 kHz to 20 MHz | typ | | 98.7 uV | | at most 300 (stretch) | schematic, .noise |
+| LP THD, 1 MHz, 400 mVpp | typ | | -38.8 dBc | | at most -40 (stretch) | schematic, thd |
+
+The rows LP -3 dB frequency at ff, response error, phase margin at ss and LP error at READY at ff are
+missed, and stand in signoff/pending. The noise figure is from .noise, since ngspice devices are
+silent in transient.
+
+DDCC terms at typ, from the ddcc_v and ddcc_i benches (schematic, `make handcalc`, which prints the
+hand calculation beside them):
+
+| term | value |
+|---|---|
+| beta (Y1, Y2, Y3 to X) | 0.973 |
+| beta phase at 11.25 MHz | -6.4 deg |
+| beta -3 dB frequency | 182 MHz |
+| alpha (X to Z) | 0.991 |
+| alpha phase at 11.25 MHz | +2.7 deg |
+| C_X | 243 fF |
+| C_Y | 159 fF |
+| R_X | 71 ohm |
+| R_Z | 29 Mohm |
+| C_Z | 19 fF |
+
+Area is not given yet, because the core is not drawn.
+
+## Plots
+
+![AC response at typ, schematic, from the ac bench of the whole sign-off run](ac_typ.png)
+
+![Wake from EN at typ, schematic, from the wake bench of the whole sign-off run](wake_typ.png)
