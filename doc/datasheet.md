@@ -105,7 +105,8 @@ a powered DDCC input. Corners: typ (tt, 3.3 V, 27 C), ss (ss, 3.0 V, -40 C, pass
 
 The rows LP -3 dB frequency at ff, response error, phase margin at ss and LP error at READY at ff are
 missed, and stand in signoff/pending. The noise figure is from .noise, since ngspice devices are
-silent in transient.
+silent in transient. An rppd of 2.5 kohm alone gives 6.44 nV/sqrt(Hz) in .noise at 27 C, its thermal
+noise, so the resistors are counted.
 
 DDCC terms at typ, from the ddcc_v and ddcc_i benches (schematic, `make handcalc`, which prints the
 hand calculation beside them):
@@ -126,6 +127,8 @@ hand calculation beside them):
 Area is not given yet, because the core is not drawn.
 
 ## Plots
+
+The plots are written by zapkhn/plots.py (`make plots`) from the run folders of the whole sign-off run.
 
 ![AC response at typ, schematic, from the ac bench of the whole sign-off run](ac_typ.png)
 
