@@ -2,18 +2,12 @@ zapkhn ddcc voltage transfer, Y1 Y2 and Y3 to X, with the filter load of U1
 
 .include fixture.sp
 
-* U1 of the core: X into R1 and the Y1 gate that HP drives, Z into the level of BP
+* Y inputs at mid-rail, Z into the level of BP
 vy1 in 0 dc 1.65 ac 0
 vy2 bp 0 dc 1.65 ac 0
 vy3 lp 0 dc 1.65 ac 0
 vz z 0 1.65
-vlogic_on enh 0 {vdd}
-vlogic_off enl 0 0
-xu1 in bp lp hp hp z avdd 0 vbn vbp vbnc vbpc enh enl ddcc
-xbias ibias vbn vbp vbnc vbpc avdd 0 enh enl 0 enh bias
-vir hp hp_r dc 0
-xr1 hp_r vmid 0 rppd w=2u l=19.07u b=0
-xcw1 hp 0 cparasitic c=20f
+.include u1.sp
 ix 0 hp dc 0 ac 0
 
 .control
