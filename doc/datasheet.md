@@ -105,8 +105,8 @@ a powered DDCC input. Corners: typ (tt, 3.3 V, 27 C), ss (ss, 3.0 V, -40 C, pass
 
 The rows LP -3 dB frequency at ff, response error, phase margin at ss and LP error at READY at ff are
 missed, and stand in signoff/pending. The noise figure is from .noise, since ngspice devices are
-silent in transient. An rppd of 2.5 kohm alone gives 6.44 nV/sqrt(Hz) in .noise at 27 C, its thermal
-noise, so the resistors are counted.
+silent in transient. A by-hand .noise run of one 2.5 kohm rppd alone (res_typ, 27 C, outside the
+sign-off) gave 6.44 nV/sqrt(Hz), its thermal noise, so the resistors are counted.
 
 DDCC terms at typ, from the ddcc_v and ddcc_i benches (schematic, `make handcalc`, which prints the
 hand calculation beside them):
