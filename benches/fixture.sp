@@ -11,8 +11,6 @@
 .include ../spice/core.sp
 .include ../spice/zapkhn.sp
 
-.param vdd=3.3
-.param dvdd=1.2
 
 
 * device under test supplies
@@ -33,12 +31,8 @@ vdvdd_load dvdd_load 0 {dvdd}
 iibias_section 0 ibias_section 20u
 xsection lp lp2 bp2 hp2 vmid ibias_section avdd_load dvdd_load 0 dvdd_load 0 0 section_enable_rb section_hold_rb zapkhn
 
-* BP and HP each drive the Y1 gate of a powered ddcc wired as an integrator
-iibias_gate 0 ibias_gate 20u
-xbias_gate ibias_gate gate_vbn gate_vbp gate_vbnc gate_vbpc avdd_load 0 avdd_load 0 0 avdd_load bias
-xgate_bp bp gate_bp_z vmid gate_bp_x gate_bp_x gate_bp_z avdd_load 0 gate_vbn gate_vbp gate_vbnc gate_vbpc avdd_load 0 ddcc
-xgate_bp_r gate_bp_x vmid 0 rppd w=2u l=19.07u b=0
-xgate_bp_c gate_bp_z 0 cap_cmim w=47.6u l=47.6u
-xgate_hp hp gate_hp_z vmid gate_hp_x gate_hp_x gate_hp_z avdd_load 0 gate_vbn gate_vbp gate_vbnc gate_vbpc avdd_load 0 ddcc
-xgate_hp_r gate_hp_x vmid 0 rppd w=2u l=19.07u b=0
-xgate_hp_c gate_hp_z 0 cap_cmim w=47.6u l=47.6u
+* BP and HP each drive the IN pin of a complete second section
+iibias_bp_section 0 ibias_bp_section 20u
+xbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp_section avdd_load dvdd_load 0 dvdd_load 0 0 bp_section_enable_rb bp_section_hold_rb zapkhn
+iibias_hp_section 0 ibias_hp_section 20u
+xhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp_section avdd_load dvdd_load 0 dvdd_load 0 0 hp_section_enable_rb hp_section_hold_rb zapkhn

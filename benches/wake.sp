@@ -9,7 +9,7 @@ rin in_source in 1k
 * bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD
 vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
-ven en_source 0 pwl(0 0 211n 0 211.1n {dvdd})
+ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd})
 rclk clk_source clk_pad 50
 rrst rst_source rst_pad 50
 ren en_source en_pad 50
@@ -32,14 +32,26 @@ xready_load ready_load ready dvdd 0 sg13g2_buf_1
 
 xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapkhn
 
+.save v(en) v(boost) v(hold) v(ready) v(lp) v(vmid)
+.save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbnc) v(xdut.xcore.vbpc)
+
 .control
-tran 0.2n 1.4u
-let lp = v(lp) - v(vmid)
+* straight to the transient operating point: gmin and source stepping of the powered-down
+* state take up to 30 minutes to fail at -40 C
+optran 0 0 0 10n 5u 0
+tran 0.2n 0.8u
 let en = v(en)
+let boost = v(boost)
+let hold = v(hold)
 let ready = v(ready)
+let lp = v(lp) - v(vmid)
+let vbn = v(xdut.xcore.vbn)
+let vbp = v(xdut.xcore.vbp)
+let vbnc = v(xdut.xcore.vbnc)
+let vbpc = v(xdut.xcore.vbpc)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt en ready lp
+wrdata wake.txt en boost hold ready lp vbn vbp vbnc vbpc
 .endc
 
 .end

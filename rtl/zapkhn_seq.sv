@@ -1,16 +1,21 @@
-module zapkhn_seq #(parameter int BOOST_CYCLES = 6, parameter int SETTLE_CYCLES = 10)
-  (input logic CLK, RST_N, EN, ENABLE_RB, HOLD_RB,
+module zapkhn_seq #(
+  parameter int BOOST_CYCLES = 3,
+  parameter int PAUSE_CYCLES = 8,
+  parameter int SETTLE_CYCLES = 10
+) (input logic CLK, RST_N, EN, ENABLE_RB, HOLD_RB,
    output logic ENABLE, BOOST, HOLD, READY);
 
   // codes are the output rows {ENABLE, BOOST, HOLD, READY}
   typedef enum logic [3:0] {
     OFF    = 4'b0010,
     WAKE   = 4'b1110,
+    PAUSE  = 4'b1010,
     SETTLE = 4'b1000,
     ON     = 4'b1001
   } state_t;
 
-  localparam int COUNT_LAST = (BOOST_CYCLES > SETTLE_CYCLES ? BOOST_CYCLES : SETTLE_CYCLES) - 1;
+  localparam int WAKE_PAUSE_LAST = (BOOST_CYCLES > PAUSE_CYCLES ? BOOST_CYCLES : PAUSE_CYCLES) - 1;
+  localparam int COUNT_LAST = WAKE_PAUSE_LAST > SETTLE_CYCLES - 1 ? WAKE_PAUSE_LAST : SETTLE_CYCLES - 1;
   localparam int COUNT_WIDTH = COUNT_LAST > 0 ? $clog2(COUNT_LAST + 1) : 1;
 
   logic clear_n;
@@ -57,7 +62,13 @@ module zapkhn_seq #(parameter int BOOST_CYCLES = 6, parameter int SETTLE_CYCLES 
     end
 
   // shared cycle counter
-  assign count_last = BOOST ? COUNT_WIDTH'(BOOST_CYCLES - 1) : COUNT_WIDTH'(SETTLE_CYCLES - 1);
+  always_comb
+    case (state)
+      WAKE:    count_last = COUNT_WIDTH'(BOOST_CYCLES - 1);
+      PAUSE:   count_last = COUNT_WIDTH'(PAUSE_CYCLES - 1);
+      default: count_last = COUNT_WIDTH'(SETTLE_CYCLES - 1);
+    endcase
+
   assign count_done = count == count_last;
 
   // WAKE also waits for HOLD_RB high to catch a HOLD shifter stuck low
@@ -65,6 +76,7 @@ module zapkhn_seq #(parameter int BOOST_CYCLES = 6, parameter int SETTLE_CYCLES 
     case (state)
       OFF:     advance = 1'b1;
       WAKE:    advance = count_done & enable_rb_sync & hold_rb_sync;
+      PAUSE:   advance = count_done;
       SETTLE:  advance = count_done & ~hold_rb_sync;
       ON:      advance = 1'b0;
       default: advance = 1'b1;
@@ -78,7 +90,8 @@ module zapkhn_seq #(parameter int BOOST_CYCLES = 6, parameter int SETTLE_CYCLES 
       count <= '0;
       case (state)
         OFF:     state <= WAKE;
-        WAKE:    state <= SETTLE;
+        WAKE:    state <= PAUSE;
+        PAUSE:   state <= SETTLE;
         SETTLE:  state <= ON;
         default: state <= OFF;
       endcase

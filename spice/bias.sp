@@ -46,9 +46,4 @@ xm25 VBP ENH AVDD AVDD sg13_hv_pmos w=2u l=0.45u
 xm26 VBPC ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 xm27 n11 ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 
-* wire loads
-xc1 VBN VSS cparasitic c=30f
-xc2 VBP VSS cparasitic c=30f
-xc3 VBNC VSS cparasitic c=20f
-xc4 VBPC VSS cparasitic c=20f
 .ends bias

@@ -8,14 +8,22 @@ xu1 IN BP LP HP HP BP AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
 xu2 VMID BP VMID x2 x2 LP AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
 xbias IBIAS vbn vbp vbnc vbpc AVDD VSS ENH ENL BOOSTH BOOSTL bias
 
-* R1 = R2 = 2.5 kohm, 2 um wide
-xr1 HP VMID VSS rppd w=2u l=19.07u b=0
-xr2 x2 VMID VSS rppd w=2u l=19.07u b=0
+* R1 = R2 = 2.5 kohm, each four 2 um units in series, interleaved in the layout
+xr1a HP r1n1 VSS rppd w=2u l=4.565u b=0
+xr1b r1n1 r1n2 VSS rppd w=2u l=4.565u b=0
+xr1c r1n2 r1n3 VSS rppd w=2u l=4.565u b=0
+xr1d r1n3 VMID VSS rppd w=2u l=4.565u b=0
+xr2a x2 r2n1 VSS rppd w=2u l=4.565u b=0
+xr2b r2n1 r2n2 VSS rppd w=2u l=4.565u b=0
+xr2c r2n2 r2n3 VSS rppd w=2u l=4.565u b=0
+xr2d r2n3 VMID VSS rppd w=2u l=4.565u b=0
 
-* C1 3.33 pF, C2 8.23 pF drawn: totals near 3.6 and 8.4 pF with the Z-node parasitics,
-* the ratio set below 1:2 against the Q rise from the follower lag
-xc1 BP VSS cap_cmim w=47.1u l=47.1u
-xc2 LP VSS cap_cmim w=74.1u l=74.1u
+* C1 2.97 pF, C2 8.96 pF drawn, 1:3 against the Q rise from the follower lag
+* the series rppd give each integrator a phase lead of omega r C against the follower lag
+xrc1 BP c1t VSS rppd w=2u l=1.2u b=0
+xc1 c1t VSS cap_cmim w=44.5u l=44.5u
+xrc2 LP c2t VSS rppd w=2u l=1.4u b=0
+xc2 c2t VSS cap_cmim w=77.3u l=77.3u
 
 * HOLD clamps BP and LP to VMID
 xm1 BP HOLDH VMID VSS sg13_hv_nmos w=4u l=0.45u
@@ -23,9 +31,4 @@ xm2 BP HOLDL VMID AVDD sg13_hv_pmos w=8u l=0.45u
 xm3 LP HOLDH VMID VSS sg13_hv_nmos w=4u l=0.45u
 xm4 LP HOLDL VMID AVDD sg13_hv_pmos w=8u l=0.45u
 
-* wire loads
-xcw1 HP VSS cparasitic c=20f
-xcw2 BP VSS cparasitic c=30f
-xcw3 LP VSS cparasitic c=30f
-xcw4 x2 VSS cparasitic c=20f
 .ends core

@@ -43,13 +43,7 @@ xm19 a ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 xm20 b ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 xm21 c ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
 
-* dominant pole of the X loop
-xcc a AVDD cap_cmim w=10u l=10u
+* dominant pole of the X loop, 430 fF for 45 deg at ss
+xcc a AVDD cap_cmim w=17u l=17u
 
-* wire loads
-xc1 a VSS cparasitic c=15f
-xc2 b VSS cparasitic c=10f
-xc3 c VSS cparasitic c=15f
-xc4 X VSS cparasitic c=20f
-xc5 Z VSS cparasitic c=10f
 .ends ddcc

@@ -14,10 +14,15 @@ VVP = ROOT / "build" / "rtl" / "zapkhn_seq.vvp"
 PERIOD_NS = 20.0
 TOLERANCE_NS = 2.0
 
+BOOST_CYCLES = 3
+PAUSE_CYCLES = 8
+SETTLE_CYCLES = 10
+
 # EN rises 1 ns after a clock edge and WAKE starts on the third edge
 ENABLE_NS = 3 * PERIOD_NS - 1.0
-HOLD_RELEASE_NS = ENABLE_NS + 6 * PERIOD_NS
-READY_NS = HOLD_RELEASE_NS + 10 * PERIOD_NS
+BOOST_RELEASE_NS = ENABLE_NS + BOOST_CYCLES * PERIOD_NS
+HOLD_RELEASE_NS = BOOST_RELEASE_NS + PAUSE_CYCLES * PERIOD_NS
+READY_NS = HOLD_RELEASE_NS + SETTLE_CYCLES * PERIOD_NS
 
 CORNERS = {
     "typ": ("mos_tt", 1.2, None),
@@ -31,7 +36,7 @@ def substitute(text, old, new):
     return text.replace(old, new)
 
 
-def run_deck(tmp_path, corner="typ", enable_rb_stuck=False):
+def run_deck(tmp_path, corner="typ", readbacks=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert VVP.is_file(), f"{VVP} is missing, build it first"
     pdk_root = os.environ.get("PDK_ROOT")
@@ -47,9 +52,8 @@ def run_deck(tmp_path, corner="typ", enable_rb_stuck=False):
     deck = substitute(deck, ".param dvdd=1.2", f".param dvdd={dvdd}")
     if temperature is not None:
         deck = substitute(deck, "\n.control", f"\n.temp {temperature}\n\n.control")
-    if enable_rb_stuck:
-        # ENABLE shifter stuck low
-        deck = substitute(deck, "abridge_rb [enable_rb hold_rb]", "abridge_rb [0 hold_rb]")
+    if readbacks is not None:
+        deck = substitute(deck, "abridge_rb [enable_rb hold_rb]", f"abridge_rb [{readbacks}]")
     (tmp_path / "deck.sp").write_text(deck)
 
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -75,6 +79,7 @@ def test_wake_and_power_down(tmp_path, corner):
     assert not errors, errors
 
     assert figure(log, "enable_ns") == pytest.approx(ENABLE_NS, abs=TOLERANCE_NS)
+    assert figure(log, "boost_release_ns") == pytest.approx(BOOST_RELEASE_NS, abs=TOLERANCE_NS)
     assert figure(log, "hold_release_ns") == pytest.approx(HOLD_RELEASE_NS, abs=TOLERANCE_NS)
     assert figure(log, "ready_ns") == pytest.approx(READY_NS, abs=TOLERANCE_NS)
 
@@ -85,10 +90,23 @@ def test_wake_and_power_down(tmp_path, corner):
     assert figure(log, "boost_end_v") < 0.1 * dvdd
 
 
-def test_enable_readback_stuck_low(tmp_path):
-    log, dvdd = run_deck(tmp_path, enable_rb_stuck=True)
+# a shifter stuck low holds WAKE with BOOST high
+@pytest.mark.parametrize("readbacks", ["0 hold_rb", "enable_rb 0"])
+def test_readback_stuck_low(tmp_path, readbacks):
+    log, dvdd = run_deck(tmp_path, readbacks=readbacks)
 
     assert figure(log, "enable_ns") == pytest.approx(ENABLE_NS, abs=TOLERANCE_NS)
     assert figure(log, "ready_max_v") < 0.1 * dvdd
     assert figure(log, "boost_end_v") > 0.9 * dvdd
+    assert re.search(r"meas tran at_hold_fall .* failed!", log), "HOLD fell"
+    assert re.search(r"meas tran at_ready_rise .* failed!", log), "READY rose"
+
+
+# a HOLD shifter stuck high holds SETTLE with READY low
+def test_hold_readback_stuck_high(tmp_path):
+    log, dvdd = run_deck(tmp_path, readbacks="enable_rb dvdd")
+
+    assert figure(log, "boost_release_ns") == pytest.approx(BOOST_RELEASE_NS, abs=TOLERANCE_NS)
+    assert figure(log, "hold_release_ns") == pytest.approx(HOLD_RELEASE_NS, abs=TOLERANCE_NS)
+    assert figure(log, "ready_max_v") < 0.1 * dvdd
     assert re.search(r"meas tran at_ready_rise .* failed!", log), "READY rose"

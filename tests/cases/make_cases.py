@@ -18,9 +18,19 @@ DC_GAIN = 1000.0
 POLE_LOW = 1e5
 POLES_HIGH = (60e6, 30e6)
 T_EN = 100e-9
+T_BOOST = 120e-9
+T_BOOST_END = 160e-9
+T_HOLD_END = 260e-9
 T_READY = 300e-9
 TAU = 50e-9
 STEP = 0.1
+# final level, error in parts, time constant and start of each line's decay
+BIAS_LINES = {
+    "vbn": (0.8, -0.1, 30e-9, T_BOOST_END),
+    "vbp": (2.3, 0.02, 50e-9, T_BOOST_END),
+    "vbnc": (1.95, 0.0, 1e-9, T_BOOST_END),
+    "vbpc": (1.0, -0.3, 20e-9, T_EN),
+}
 OFFSET = 3.2e-3
 THD_FREQ = 1e6
 THD_AMPLITUDES = {"lp": (0.2, 0.002, 0.001), "bp": (0.15, 0.0, 0.0), "hp": (0.1, 0.0, 0.0005)}
@@ -59,11 +69,19 @@ def loop():
 
 
 def wake():
-    time = np.union1d(np.arange(0, 751) * 2e-9, [T_EN - 0.5e-9, T_EN + 0.5e-9, T_READY - 0.25e-9, T_READY + 0.25e-9])
+    edges = [T_EN, T_BOOST, T_BOOST_END, T_HOLD_END]
+    time = np.union1d(np.arange(0, 751) * 2e-9,
+                      [t + d for t in edges for d in (-0.5e-9, 0.5e-9)] + [T_READY - 0.25e-9, T_READY + 0.25e-9])
     en = np.interp(time, [T_EN - 0.5e-9, T_EN + 0.5e-9], [0.0, 1.2])
+    boost = np.interp(time, [T_BOOST - 0.5e-9, T_BOOST + 0.5e-9, T_BOOST_END - 0.5e-9, T_BOOST_END + 0.5e-9],
+                      [0.0, 1.2, 1.2, 0.0])
+    hold = np.interp(time, [T_HOLD_END - 0.5e-9, T_HOLD_END + 0.5e-9], [1.2, 0.0])
     ready = np.interp(time, [T_READY - 0.25e-9, T_READY + 0.25e-9], [0.0, 1.2])
     lp = np.where(time > T_EN, STEP * (1 - np.exp(-(time - T_EN) / TAU)), 0.0)
-    return text("time", time, {"en": en, "ready": ready, "lp": lp})
+    vectors = {"en": en, "boost": boost, "hold": hold, "ready": ready, "lp": lp}
+    for name, (final, error, tau, start) in BIAS_LINES.items():
+        vectors[name] = final * (1 + error * np.exp(-np.maximum(time - start, 0.0) / tau))
+    return text("time", time, vectors)
 
 
 def mc():

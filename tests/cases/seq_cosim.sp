@@ -45,16 +45,19 @@ meas tran at_en_rise when v(en)=$&half rise=1
 meas tran at_en_fall when v(en)=$&half fall=1
 meas tran at_enable_rise when v(enable)=$&half rise=1
 meas tran at_enable_fall when v(enable)=$&half fall=1
+meas tran at_boost_fall when v(boost)=$&half fall=1
 meas tran at_hold_fall when v(hold)=$&half fall=1
 meas tran at_ready_rise when v(ready)=$&half rise=1
 let window_end = at_en_rise + 1u
 meas tran ready_max_v max v(ready) from=$&at_en_rise to=$&window_end
 meas tran boost_end_v find v(boost) at=$&window_end
 let enable_ns = (at_enable_rise - at_en_rise) * 1e9
+let boost_release_ns = (at_boost_fall - at_en_rise) * 1e9
 let hold_release_ns = (at_hold_fall - at_en_rise) * 1e9
 let ready_ns = (at_ready_rise - at_en_rise) * 1e9
 let off_ns = (at_enable_fall - at_en_fall) * 1e9
 echo "enable_ns = $&enable_ns"
+echo "boost_release_ns = $&boost_release_ns"
 echo "hold_release_ns = $&hold_release_ns"
 echo "ready_ns = $&ready_ns"
 echo "off_ns = $&off_ns"
