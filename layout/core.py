@@ -1,0 +1,563 @@
+import math
+import os
+import re
+import sys
+from collections import Counter
+from itertools import zip_longest
+
+import klayout.db as db
+
+KLAYOUT_TECH = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+sys.path += [os.path.join(KLAYOUT_TECH, 'python'),
+             os.path.join(KLAYOUT_TECH, 'python', 'pycell4klayout-api', 'source', 'python')]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0),
+    'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0),
+    'NWell': (31, 0), 'ThickGateOx': (44, 0), 'PolyRes': (128, 0),
+}
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
+SUPPLIES = ('avdd', 'vss')
+MODELS = ('sg13_hv_nmos', 'sg13_hv_pmos', 'rppd', 'cap_cmim')
+
+# sizes in um
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+SPINE_WIDTH = 0.4
+SUPPLY_WIDTH = 1.0
+SPINE_GAP = 0.6
+UNIT_GAP = 0.6
+ROW_GAP = 1.5
+ROW_LENGTH = 30.0
+RESISTOR_UNIT = 15.0
+TIE_REACH = 18.0
+CAP_GAP = 2.0
+CAP_STRAP = 6.0
+BLOCK_GAP = 6.0
+
+# rows bottom to top, where a+b interdigitates two devices, four joined devices make a quad and joined
+# resistors are interleaved between dummies; devices not named get rows of their own kind
+ROWS = {
+    'ddcc': ['xm3 xm6 xm12 xm21', 'xm1+xm2+xm4+xm5', 'xm10 xm14+xm17 xm18',
+             'xm7 xm8 xm11 xm19 xm20', 'xm13+xm15 xm16', 'xm9'],
+    'resistors': ['xr1+xr2'],
+}
+
+
+# netlist
+
+def read_subckt(name):
+    with open(os.path.join(ROOT, 'spice', f'{name}.sp')) as deck:
+        lines = [line.split('*')[0].split() for line in deck.read().replace('\n+', ' ').splitlines()]
+    start = next(k for k, words in enumerate(lines) if [word.lower() for word in words[:2]] == ['.subckt', name])
+    devices = {}
+    for words in lines[start + 1:]:
+        if words and words[0].lower() == '.ends':
+            break
+        if not words:
+            continue
+        if words[0][0].lower() != 'x':
+            raise SystemExit(f'{name}: no layout for {words[0]}')
+        nodes = [word.lower() for word in words[1:] if '=' not in word]
+        values = dict(word.lower().split('=') for word in words[1:] if '=' in word)
+        devices[words[0].lower()] = {
+            'name': words[0].lower(), 'model': nodes.pop(), 'nodes': nodes, 'ng': int(values.get('ng', '1')),
+            'w': microns(values.get('w', '0')), 'l': microns(values.get('l', '0'))}
+    return lines[start][2:], devices
+
+
+def microns(value):
+    number, suffix = re.fullmatch(r'([0-9.e+-]+)([a-z]*)', value).groups()
+    return float(number) * {'u': 1.0, 'n': 1e-3, 'm': 1e3, '': 1e6}[suffix[:1]]
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def size(value):
+    return f'{round(value, 3):g}u'
+
+
+# drawing
+
+def layer(layout, name):
+    metal, _, pin = name.partition('.')
+    return layout.layer(LAYERS[metal][0], 2 if pin else LAYERS[metal][1])
+
+
+def pcell(layout, name, **params):
+    cell = layout.create_cell(name, 'SG13_dev', params)
+    if cell is None or cell.bbox().empty():
+        raise SystemExit(f'PCell {name} {params} was not drawn')
+    return cell
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, False, x, y)))
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(cell.layout(), name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, x1, y1, x2, y2, width):
+    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
+    box(cell, name, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1):
+    stack = pcell(cell.layout(), 'via_stack', b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
+    place(cell, stack, x, y)
+
+    # a single cut leaves the inner Metal3 and Metal4 pads under their minimum area
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        if metal in ('Metal3', 'Metal4'):
+            box(cell, metal, x - 0.2 * columns, y - 0.2 * rows, x + 0.2 * columns, y + 0.2 * rows)
+
+
+def label(cell, metal, text, x, y):
+    box(cell, metal + '.pin', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.shapes(layer(cell.layout(), metal + '.pin')).insert(db.DText(text, x, y))
+
+
+def shapes(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+    return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()),
+                  key=lambda found: (found.left, found.bottom))
+
+
+def extent(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).bbox().to_dtype(cell.layout().dbu)
+
+
+# row units
+
+def unit(device, ng, nets=None):
+    d, g, s = nets or device['nodes'][:3]
+    return {'kind': device['model'][-4:], 'finger': device['w'] / device['ng'], 'l': device['l'], 'ng': ng,
+            'bottom': [d if k % 2 else s for k in range(ng + 1)], 'top': g}
+
+
+def dummy(device):
+    rail = 'vss' if device['model'].endswith('nmos') else 'avdd'
+    return unit(device, 1, [rail] * 3)
+
+
+def halves(device):
+    if device['ng'] == 1:
+        half = dict(device, w=device['w'] / 2)
+        return unit(half, 1), unit(half, 1)
+    return unit(device, device['ng'] // 2), unit(device, device['ng'] - device['ng'] // 2)
+
+
+def interdigitated(first, second):
+    order = []
+    for k in range(max(first['ng'], second['ng'])):
+        order += [device for device in ((first, second) if k % 2 == 0 else (second, first)) if k < device['ng']]
+    return [unit(device, 1) for device in order]
+
+
+def quad(devices):
+    split = [halves(device) for device in devices]
+    end = dummy(devices[0])
+    return [[end] + [pair[1] for pair in reversed(split)] + [end], [end] + [pair[0] for pair in split] + [end]]
+
+
+def pieces(device):
+    count = max(1, math.ceil(device['l'] / RESISTOR_UNIT))
+    nets = [device['nodes'][0]] + [f'{device["name"]}_{k}' for k in range(1, count)] + [device['nodes'][1]]
+    return [{'kind': 'rppd', 'w': device['w'], 'l': grid(device['l'] / count), 'ends': nets[k:k + 2]}
+            for k in range(count)]
+
+
+def members(devices, token):
+    return [devices[name] for name in sorted(devices) if name == token or re.fullmatch(token + '[a-z]', name)]
+
+
+def rows_of(devices, plan):
+    rows, placed = [], set()
+    for line in plan:
+        row = []
+        for token in line.split():
+            group = [found for found in (members(devices, name) for name in token.split('+')) if found]
+            placed.update(device['name'] for found in group for device in found)
+            if not group:
+                continue
+            if group[0][0]['model'] == 'rppd':
+                chains = [[piece for device in found for piece in pieces(device)] for found in group]
+                ends = [dict(chains[0][0], ends=['vss', 'vss'])] if len(chains) > 1 else []
+                row += ends + [piece for pair in zip_longest(*chains) for piece in pair if piece] + ends
+            elif len(group) == 4:
+                rows += quad([found[0] for found in group])
+            elif len(group) == 2:
+                row += interdigitated(group[0][0], group[1][0])
+            else:
+                row += [unit(found[0], found[0]['ng']) for found in group]
+        if row:
+            rows.append(row)
+
+    for model in MODELS[:3]:
+        row, length = [], 0.0
+        for device in devices.values():
+            if device['model'] != model or device['name'] in placed:
+                continue
+            units = pieces(device) if model == 'rppd' else [unit(device, device['ng'])]
+            span = len(units) * (device['w'] + 1.0) if model == 'rppd' else device['ng'] * (device['l'] + 0.4) + 1.5
+            if row and length + span > ROW_LENGTH:
+                rows.append(row)
+                row, length = [], 0.0
+            row += units
+            length += span
+        if row:
+            rows.append(row)
+    return rows
+
+
+def draw_row(layout, name, units):
+    cell = layout.create_cell(name)
+    kind = units[0]['kind']
+    sides = {}
+    for item in units:
+        if item['kind'] != kind:
+            raise SystemExit(f'{name}: {kind} and {item["kind"]} in one row')
+        if kind == 'rppd':
+            # series units turn so that each shared end lies on one side
+            first, second = item['ends']
+            if sides.get(first) == 'top' or sides.get(second) == 'bottom':
+                first, second = second, first
+            sides.setdefault(first, 'bottom')
+            sides.setdefault(second, 'top')
+            item.update(bottom=[first], top=second)
+            item['cell'] = pcell(layout, 'rppd', w=size(item['w']), l=size(item['l']), b='0')
+        else:
+            item['cell'] = pcell(layout, kind + 'HV', w=size(item['finger'] * item['ng']), l=size(item['l']),
+                                 ng=str(item['ng']))
+    bottom_nets = list(dict.fromkeys(net for item in units for net in item['bottom']))
+    top_nets = list(dict.fromkeys(item['top'] for item in units))
+
+    # lower tracks
+    pmos = kind == 'pmos'
+    y = 4.1 if pmos else 1.0
+    bottom_y = {net: y + 0.9 + TRACK_PITCH * k for k, net in enumerate(bottom_nets)}
+    active = y + 0.9 + TRACK_PITCH * (len(bottom_nets) - 1) + 1.0
+
+    x, reach, terminals = 0.0, 0.0, []
+    for item in units:
+        child = item['cell']
+        x -= child.dbbox().left
+        if kind == 'rppd':
+            y0 = active + 0.7 - extent(child, 'PolyRes').bottom
+            place(cell, child, x, y0)
+            low, high = sorted(shapes(child, 'Metal1'), key=lambda head: head.bottom)
+            terminals += [(item['bottom'][0], x + low.center().x, y0 + low.center().y, False),
+                          (item['top'], x + high.center().x, y0 + high.center().y, True)]
+            reach = max(reach, y0 + child.dbbox().top - active)
+        else:
+            place(cell, child, x, active)
+            top = active + extent(child, 'Activ').height()
+            for net, strip in zip(item['bottom'], shapes(child, 'Metal1')):
+                terminals.append((net, x + strip.center().x, active + 0.1, False))
+
+            # gate strap
+            fingers = [x + finger.center().x for finger in shapes(child, 'GatPoly')]
+            half = item['l'] / 2
+            box(cell, 'GatPoly', fingers[0] - half, top + 0.1, fingers[-1] + half, top + 0.6)
+            for centre in fingers:
+                box(cell, 'Cont', centre - 0.08, top + 0.32, centre + 0.08, top + 0.48)
+            box(cell, 'Metal1', min(fingers[0] - 0.3, fingers[0] - half), top + 0.25,
+                max(fingers[-1] + 0.3, fingers[-1] + half), top + 0.55)
+            terminals.append((item['top'], fingers[len(fingers) // 2], top + 0.4, True))
+            reach = max(reach, top + 0.6 - active)
+        x += child.dbbox().right + UNIT_GAP
+    length = x - UNIT_GAP + 0.5
+
+    top_y = {net: active + reach + 0.6 + TRACK_PITCH * k for k, net in enumerate(top_nets)}
+    row_top = active + reach + 0.6 + TRACK_PITCH * (len(top_nets) - 1) + 1.0
+    spans = {}
+    for net, xs, ys, upper in terminals:
+        track = top_y[net] if upper else bottom_y[net]
+        if upper:
+            wire(cell, 'Metal1', xs, ys, xs, track, 0.3)
+        else:
+            box(cell, 'Metal1', xs - 0.08, track, xs + 0.08, ys)
+        via(cell, xs, track, 'Metal1', 'Metal2')
+        spans.setdefault((net, track), []).append(xs)
+    tracks = [(net, track, min(xs), max(xs), TRACK_WIDTH) for (net, track), xs in spans.items()]
+
+    # ties
+    ties = [('ptap1', 'vss', 0.0)]
+    if pmos:
+        ties += [('ntap1', 'avdd', 3.1), ('ntap1', 'avdd', row_top - 0.1)]
+        row_top += 1.9
+        box(cell, 'NWell', -1.0, 2.2, length + 1.0, row_top)
+    elif kind == 'nmos' and active + reach - 1.6 > TIE_REACH:
+        ties.append(('ptap1', 'vss', row_top - 0.1))
+        row_top += 0.9
+    for tie, net, y0 in ties:
+        place(cell, pcell(layout, tie, w='1u', l=size(length)), length, y0, rotation=1)
+        for k in range(int((length - 1.5) // 3.0) + 1):
+            via(cell, 1.0 + 3.0 * k, y0 + 0.5, 'Metal1', 'Metal2')
+        tracks.append((net, y0 + 0.5, 0.5, length - 0.5, 0.5))
+    if kind != 'rppd':
+        box(cell, 'ThickGateOx', -1.5, -ROW_GAP / 2, length + 1.5, row_top + ROW_GAP / 2)
+    return cell, row_top, tracks, kind
+
+
+# blocks
+
+def draw_block(layout, name, ports, devices):
+    for device in devices.values():
+        if device['model'] not in MODELS:
+            raise SystemExit(f'{name}: no layout for {device["name"]} ({device["model"]})')
+        if device['model'].startswith('sg13_hv') and device['nodes'][3] not in SUPPLIES:
+            raise SystemExit(f'{name}: {device["name"]} has its body on {device["nodes"][3]}')
+    rows = [draw_row(layout, f'{name}_row{k}', row) for k, row in enumerate(rows_of(devices, ROWS.get(name, [])))]
+    caps = [device for device in devices.values() if device['model'] == 'cap_cmim']
+    pins = [port.lower() for port in ports]
+
+    # NMOS left, PMOS right, resistors on the lower side
+    heights = {True: 0.0, False: 0.0}
+    stacked = sum(device['l'] + 4.0 for device in caps)
+    placed = []
+    for row, top, row_tracks, kind in rows:
+        mirrored = kind == 'nmos' or kind == 'rppd' and heights[True] <= heights[False] + stacked
+        placed.append((row, heights[mirrored], row_tracks, mirrored))
+        heights[mirrored] += top + ROW_GAP
+
+    # spines, left nets first
+    count = Counter(net for *_, row_tracks, _ in placed for net, *_ in row_tracks)
+    side = {}
+    for *_, row_tracks, mirrored in placed:
+        for net, *_ in row_tracks:
+            side.setdefault(net, set()).add(mirrored)
+    for device in caps:
+        for net in device['nodes'][:2]:
+            side.setdefault(net, set()).add(False)
+            count[net] += 2
+    spined = [net for net in side if count[net] > 1 or net in pins] + [net for net in pins if net not in side]
+    spined.sort(key=lambda net: ((False in side.get(net, ())) + (True not in side.get(net, {True})), net in pins))
+    left = x = 3.0
+    position = {}
+    for net in spined:
+        width = SUPPLY_WIDTH if net in SUPPLIES else SPINE_WIDTH
+        position[net] = (x + width / 2, width)
+        x += width + SPINE_GAP
+    right = x - SPINE_GAP + 3.0
+
+    cell = layout.create_cell(name)
+    tracks = []
+    for row, y, row_tracks, mirrored in placed:
+        if mirrored:
+            cell.insert(db.DCellInstArray(row.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(0, y))))
+            tracks += [(net, y + ty, -x2, -x1, width) for net, ty, x1, x2, width in row_tracks]
+        else:
+            place(cell, row, right, y)
+            tracks += [(net, y + ty, right + x1, right + x2, width) for net, ty, x1, x2, width in row_tracks]
+
+    # capacitors above the right rows
+    y = heights[False]
+    for device in caps:
+        mim = pcell(layout, 'cmim', w=size(device['w']), l=size(device['l']))
+        place(cell, mim, right + 0.6, y + 1.0)
+        plate = extent(mim, 'TopMetal1').moved(db.DVector(right + 0.6, y + 1.0))
+        top_net, bottom_net = device['nodes'][:2]
+        xb, xt = position[bottom_net][0], position[top_net][0]
+        tracks += [(bottom_net, y + 2.0, None, None, None), (top_net, plate.top - 0.9, None, None, None)]
+        via(cell, xb, y + 2.0, 'Metal3', 'Metal5', columns=2, rows=2)
+        box(cell, 'Metal5', xb - 0.35, y + 1.2, right + 0.6, y + 2.8)
+        via(cell, xt, plate.top - 0.9, 'Metal3', 'TopMetal1', columns=2, rows=2)
+        box(cell, 'TopMetal1', xt - 0.9, plate.top - 1.8, plate.left + 0.5, plate.top)
+        y += device['l'] + 4.0
+
+    for net in spined:
+        xs, width = position[net]
+        ys = [track[1] for track in tracks if track[0] == net] or [-1.0]
+        wire(cell, 'Metal3', xs, -1.0 if net in pins else min(ys), xs, max(ys), width)
+
+    # tracks of the right rows cross the channel on Metal4 so that they never meet a left track
+    for net, y, x1, x2, width in tracks:
+        if width is None:
+            continue
+        if net not in position:
+            wire(cell, 'Metal2', x1, y, x2, y, width)
+            continue
+        xs = position[net][0]
+        columns = 2 if net in SUPPLIES else 1
+        if x2 < left:
+            wire(cell, 'Metal2', x1, y, xs, y, width)
+            via(cell, xs, y, 'Metal2', 'Metal3', columns=columns)
+        else:
+            wire(cell, 'Metal2', right - 1.0, y, x2, y, width)
+            via(cell, right - 1.0, y, 'Metal2', 'Metal4', columns=columns)
+            wire(cell, 'Metal4', xs, y, right - 1.0, y, width)
+            via(cell, xs, y, 'Metal3', 'Metal4', columns=columns)
+
+    for port in ports:
+        label(cell, 'Metal3', port, position[port.lower()][0], -0.6)
+    return cell
+
+
+def draw_capacitors(layout, first, second, height):
+    areas = [device['w'] * device['l'] for device in (first, second)]
+    for counts in ((n, round(n * areas[1] / areas[0])) for n in range(1, 9)):
+        area = math.sqrt(areas[0] * areas[1] / (counts[0] * counts[1]))
+        if abs(counts[0] * area / areas[0] - 1) < 0.006:
+            break
+    else:
+        raise SystemExit(f'{first["name"]}, {second["name"]}: no unit within 0.6 % of both')
+    # equal units in a symmetric column pattern, as many rows as the tallest block allows
+    if counts[0] % 2 and sum(counts) % 2 == 0:
+        counts, area = (2 * counts[0], 2 * counts[1]), area / 2
+    pattern = [1] * sum(counts)
+    for k in range(counts[0] // 2):
+        column = int((k + 0.5) * len(pattern) / counts[0])
+        pattern[column] = pattern[-1 - column] = 0
+    if counts[0] % 2:
+        pattern[len(pattern) // 2] = 0
+    rows = 1
+    while (rows + 1) * (math.sqrt(area / (rows + 1)) + CAP_GAP) + 12.0 <= height:
+        rows += 1
+    side = round(math.sqrt(area / rows), 2)
+    pitch = side + CAP_GAP
+    if first['nodes'][1] != second['nodes'][1]:
+        raise SystemExit(f'{first["name"]} and {second["name"]} need one bottom plate net')
+
+    cell = layout.create_cell('capacitors')
+    mim = pcell(layout, 'cmim', w=size(side), l=size(side))
+    for index in range(rows * len(pattern)):
+        column, row = index % len(pattern), index // len(pattern)
+        place(cell, mim, column * pitch, row * pitch)
+        for dx in (-1.96, 0.0, 1.96):
+            for dy in (-1.96, 0.0, 1.96):
+                xc, yc = column * pitch + side / 2 + dx, row * pitch + side / 2 + dy
+                box(cell, 'TopVia2', xc - 0.45, yc - 0.45, xc + 0.45, yc + 0.45)
+
+    # top plates are joined on TopMetal2 only, since TopMetal1 may come no nearer than 0.6 um to another MIM
+    centres = [column * pitch + side / 2 for column in range(len(pattern))]
+    lower, upper, outside = -4.0, rows * pitch + 2.0, -pitch / 2 - CAP_STRAP
+    columns = [[centres[column] for column, kind in enumerate(pattern) if kind == found] for found in (0, 1)]
+    for xs, bar in zip(columns, (upper, lower)):
+        for xc in xs:
+            wire(cell, 'TopMetal2', xc, min(side / 2, bar), xc, max((rows - 1) * pitch + side / 2, bar), CAP_STRAP)
+    wire(cell, 'TopMetal2', outside, upper, max(columns[0]), upper, CAP_STRAP)
+    wire(cell, 'TopMetal2', min(columns[1]), lower, max(columns[1]), lower, CAP_STRAP)
+    wire(cell, 'TopMetal2', outside, upper, outside, lower, CAP_STRAP)
+
+    # bottom plates and pins
+    edge = centres[-1] + side / 2 + 0.6
+    box(cell, 'Metal5', -0.6, -0.6, edge, (rows - 1) * pitch + side + 0.6)
+    box(cell, 'Metal5', edge - 2.0, lower - 1.0, edge, 0.0)
+    for net, xp, top in ((first['nodes'][0], outside, 'TopMetal2'), (second['nodes'][0], columns[1][0], 'TopMetal2'),
+                         (first['nodes'][1], edge - 1.0, 'Metal5')):
+        cuts = 2 if net in SUPPLIES else 1
+        via(cell, xp, lower, 'Metal3', top, columns=cuts, rows=cuts)
+        label(cell, 'Metal3', net, xp, lower)
+    columns = ''.join('ab'[kind] for kind in pattern)
+    print(f'capacitors: {rows * counts[0]} and {rows * counts[1]} units of {side:g} x {side:g} um, columns {columns}')
+    return cell
+
+
+# core
+
+def draw_core(layout):
+    ports, devices = read_subckt('core')
+    names = {port.lower(): port for port in ports}
+    # the bias first, so that the filter nets run short between the conveyors and the passives
+    blocks, drawn = [], {}
+    for device in sorted(devices.values(), key=lambda device: device['model'] != 'bias'):
+        if device['model'] not in MODELS:
+            if device['model'] not in drawn:
+                drawn[device['model']] = draw_block(layout, device['model'], *read_subckt(device['model']))
+            cell = drawn[device['model']]
+            inner = [port.lower() for port in read_subckt(device['model'])[0]]
+            blocks.append((cell, dict(zip(inner, device['nodes']))))
+
+    # clamps, resistors and capacitors
+    for name, model in (('clamps', 'sg13_hv'), ('resistors', 'rppd')):
+        group = {key: device for key, device in devices.items() if device['model'].startswith(model)}
+        if not group:
+            continue
+        outside = {net for device in devices.values() if device['name'] not in group for net in device['nodes']}
+        nets = dict.fromkeys(net for device in group.values() for net in device['nodes'])
+        pins = [names.get(net, net) for net in nets if net in outside or net in names]
+        blocks.append((draw_block(layout, name, pins, group), {net: net for net in nets}))
+    caps = [device for device in devices.values() if device['model'] == 'cap_cmim']
+    height = max(block.dbbox().height() for block, _ in blocks)
+    blocks.append((draw_capacitors(layout, *caps, height), {net: net for device in caps for net in device['nodes']}))
+
+    # blocks in one line over the bus
+    cell = layout.create_cell('core')
+    x, links = 0.0, []
+    for block, nets in blocks:
+        bbox = block.dbbox()
+        place(cell, block, x - bbox.left, -bbox.bottom)
+        for text in block.shapes(layer(layout, 'Metal3.pin')).each():
+            if text.is_text():
+                links.append((nets[text.text_string.lower()], x - bbox.left + text.text_dpos.x,
+                              text.text_dpos.y - bbox.bottom))
+        x += bbox.width() + BLOCK_GAP
+
+    # bus lanes shared by nets whose spans do not overlap, supplies on lanes of their own
+    spans = {net: [px for name, px, _ in links if name == net] for net in {net for net, *_ in links} | set(names)}
+    for net, ends in spans.items():
+        if not ends:
+            raise SystemExit(f'core: port {names[net]} is reached by no drawn cell')
+    lanes, bus, y = [], {}, -4.0
+    for net in sorted(spans, key=lambda net: (net not in SUPPLIES, min(spans[net]), net)):
+        width = 2.0 if net in SUPPLIES else TRACK_WIDTH
+        free = [lane for lane in lanes if net not in SUPPLIES and lane['width'] == width
+                and lane['end'] + 2.0 < min(spans[net])]
+        if not free:
+            free = [{'y': y - width / 2, 'width': width}]
+            lanes.append(free[0])
+            y -= width + 0.6
+        free[0]['end'] = max(spans[net])
+        bus[net] = (free[0]['y'], width)
+        wire(cell, 'Metal2', min(spans[net]) - 0.5, bus[net][0], max(spans[net]) + 0.5, bus[net][0], width)
+    for net, px, py in links:
+        track, width = bus[net]
+        supply = 2 if net in SUPPLIES else 1
+        wire(cell, 'Metal3', px, track, px, py, SUPPLY_WIDTH if supply == 2 else SPINE_WIDTH)
+        via(cell, px, track, 'Metal2', 'Metal3', columns=supply, rows=supply)
+    for port in ports:
+        label(cell, 'Metal2', port, min(spans[port.lower()]), bus[port.lower()][0])
+    return cell
+
+
+def snapshot(gds, png, width, height):
+    import pya
+    view = pya.LayoutView()
+    view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
+    view.load_layout(gds, 'sg13g2')
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, 'tech', 'sg13g2.lyp'))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    out = os.path.join(ROOT, 'build', 'layout')
+    os.makedirs(out, exist_ok=True)
+    core = draw_core(layout)
+    for cell in (layout.cell('ddcc'), core):
+        cell.write(os.path.join(out, f'{cell.name}.gds'))
+        print(f'{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um')
+
+    # pictures only inside KLayout, where -rd doc=doc names their folder
+    if 'doc' in globals():
+        for cell in (layout.cell('ddcc'), core):
+            bbox = cell.dbbox()
+            snapshot(os.path.join(out, f'{cell.name}.gds'), os.path.join(ROOT, doc, f'layout_{cell.name}.png'),
+                     round(600 * min(1.0, bbox.width() / bbox.height())),
+                     round(600 * min(1.0, bbox.height() / bbox.width())))
+
+
+if __name__ == '__main__':
+    main()
