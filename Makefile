@@ -24,8 +24,8 @@ test: all pytest signoff
 pytest: all
 	python3 -m pytest -q tests
 
-# every configuration except the limits files that they include
-signoff: all
+# every configuration except the limits files that they include; zapkhn_core judges the drawn core
+signoff: all layout
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config; \
 	done
@@ -40,7 +40,7 @@ mc: all
 	signoff sim $(CONFIG) mc --seed $(SEED)
 
 handcalc: all
-	signoff sim $(CONFIG) ddcc_v ddcc_i ac --corner $(CORNER) $(AT) || true
+	signoff sim $(CONFIG) ddcc_v ddcc_i ac --corner $(CORNER) $(AT)
 	python3 -m zapkhn.handcalc build/signoff/zapkhn.sim.ddcc_v+ddcc_i+ac/spec
 
 # datasheet plots from the last whole sign-off run
@@ -48,7 +48,19 @@ plots: all
 	$(VENV)/bin/pip install --quiet matplotlib
 	python3 -m zapkhn.plots build/signoff/zapkhn/spec doc
 
+# drawn core: GDS into build/layout/, pictures of ddcc and core into doc/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd doc=doc
+
+lvs pex: layout
+	signoff run signoff/zapkhn_core.toml --only $@
+
+# the kit's deck, then LU.b and the wide-line spacing by the own script
+drc: layout
+	signoff run signoff/zapkhn_core.toml --only drc
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/rules.py build/layout/core.gds
+
 # parts not built yet fail rather than pass
-layout drc lvs pex model-check sweep-thd:
+model-check sweep-thd:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
