@@ -86,3 +86,57 @@ plainly where that test is not built yet.
        sequencer's delay by a continuous EN-driven state, and one off/on transient is compared with
        the transistors.
      - Not built yet: the rule is in the pending row of the model.
+   * - S2
+     - The follower lag exceeds the alpha lead: at typ beta lags 6.4 deg at f0 against a 2.7 deg
+       lead, the X loop crosses near 97 MHz with 46 deg, Q reads 0.782 against a passive 0.655, and
+       the BP skirt stands 1.8 dB above the ideal biquad of the measured f0 and Q.
+     - serious
+     - A larger compensation cap and an rppd in series with C1 and with C2 for a lead of omega r C.
+       Pairing Y1 with the X sense removed most of the BP skirt error but let the filter hold in a
+       wrong state at ff_cold, so the first pairing stays. The spread of the lag with temperature
+       (crossover 59 to 115 MHz) is not closed: response, lp_cutoff at the cold corners and loop_pm
+       at ff_cold stay open after five recorded attempts.
+     - ac rows response, bp_q, lp_cutoff and loop bench row loop_pm at every corner, on the
+       extracted core. Attempts in doc/records/follower_attempts.md.
+   * - S3
+     - BOOST and HOLD end on one edge, so LP takes about -0.4 V and +0.25 V and is 2.99 % from final
+       when READY rises at ff.
+     - serious
+     - PAUSE state with BOOST off and HOLD on, eight clocks.
+     - wake bench at every corner, rows wake_ready, wake_settle and lp_at_ready.
+   * - S4
+     - At ff_cold the whole-circuit operating point fails, so ac and iq print nothing.
+     - serious
+     - The load DDCCs wired as integrators were replaced by whole second sections, as the
+       specification asks, and the fixture's own supply parameters, which overrode every corner's,
+       were removed. The operating point then converges by gmin stepping at ff_cold. The transient
+       fallback stays set for runs where stepping fails, for the reason in the design notes.
+     - every bench printing its figures at ff_cold in the whole sign-off run.
+   * - S5
+     - ``make handcalc`` ended in ``|| true``, so a failed simulation passed.
+     - moderate
+     - The target fails with the simulation.
+     - the target itself.
+   * - S6
+     - Two PAUSE clocks are shorter than the bias tail (a time constant of 41 ns or more).
+     - serious
+     - PAUSE of eight clocks (160 ns). It covers five time constants of VBN (22 to 30 ns) but only
+       about three of VBP and VBNC (42 to 59 ns at typ, ss and ss_hot). A boost that leaves those lines
+       at their final levels is not built, so this stays open in signoff/pending.
+     - wake bench at every corner (figures bias_settle_ns, bias_at_release_pct, bias_tau_ns).
+   * - S7
+     - The cutoff window is not centred, and lag drift breaks it at ss_hot.
+     - serious
+     - Typical cutoff set to 10.90 MHz. The lag drift remains (14.85 MHz at ss_hot on the schematic).
+     - lp_cutoff at ss_hot and ff_cold, on the extracted core.
+   * - S8
+     - SETTLE is counted from the HOLD edge, not from the clamps opening.
+     - moderate
+     - SETTLE of ten clocks covers the HOLD shifter's delay and 186 ns of settling at the row limits;
+       EN to READY is 479 ns at the worst EN phase.
+     - wake bench at every corner, row lp_at_ready.
+   * - S9
+     - The loop bench must still open the loop in the extracted ddcc.
+     - minor
+     - X and XS are separate pins of the drawn ddcc, strapped in the core.
+     - loop bench on the extracted ddcc (row loop_pm).

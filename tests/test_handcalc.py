@@ -15,6 +15,8 @@ def plain_filter(monkeypatch):
     monkeypatch.setattr(handcalc, "C_CLAMP", 0.0)
     monkeypatch.setattr(handcalc, "C_WIRE_Z", 0.0)
     monkeypatch.setattr(handcalc, "R_FILTER", 2.5e3)
+    monkeypatch.setattr(handcalc, "R_LEAD1", 0.0)
+    monkeypatch.setattr(handcalc, "R_LEAD2", 0.0)
 
 
 def test_ideal_conveyors_give_the_design_values(plain_filter):
@@ -34,6 +36,15 @@ def test_beta_lag_raises_q(plain_filter):
     slow = IDEAL | {"beta_f3db_mhz": 150.0}
     _, bp, _ = handcalc.filter_response(freq, slow)
     assert measure.bandpass(freq, bp)[1] > 0.72
+
+
+def test_series_leads_take_back_the_lag(plain_filter, monkeypatch):
+    freq = np.logspace(5, 8, 3000)
+    slow = IDEAL | {"beta_f3db_mhz": 150.0}
+    monkeypatch.setattr(handcalc, "R_LEAD1", 150.0)
+    monkeypatch.setattr(handcalc, "R_LEAD2", 150.0)
+    _, bp, _ = handcalc.filter_response(freq, slow)
+    assert measure.bandpass(freq, bp)[1] < 0.72
 
 
 def test_figures_reads_printed_lines():

@@ -254,6 +254,57 @@ def test_wake_ready_missing():
         measure.wake(time, en, np.zeros_like(time), lp)
 
 
+# bias lines after the boost
+
+def bias_record(lines, end=1.5e-6):
+    time = np.union1d(np.arange(0, end, 1e-9), [end])
+    boost = np.interp(time, [99.5e-9, 100.5e-9, 199.5e-9, 200.5e-9], [0.0, 1.2, 1.2, 0.0])
+    hold = np.interp(time, [399.5e-9, 400.5e-9], [1.2, 0.0])
+    after = np.maximum(time - 200e-9, 0.0)
+    values = {name: final * (1 + error * np.exp(-after / tau)) for name, (final, error, tau) in lines.items()}
+    return time, boost, hold, values
+
+
+def test_bias_settle_slowest_line():
+    time, boost, hold, lines = bias_record({"vbn": (0.8, -0.1, 30e-9), "vbp": (2.3, 0.05, 50e-9)})
+    figures = measure.bias_settle(time, boost, hold, lines)
+    assert figures["bias_settle_ns"] == pytest.approx(50 * np.log(5), abs=0.05)
+    assert figures["bias_at_release_pct"] == pytest.approx(5 * np.exp(-200 / 50), rel=1e-3)
+    assert figures["bias_tau_ns"] == pytest.approx(50, rel=1e-3)
+
+
+def test_bias_settle_line_inside_band():
+    time, boost, hold, lines = bias_record({"vbn": (0.8, -0.1, 30e-9), "vbnc": (1.9, 0.005, 30e-9)})
+    figures = measure.bias_settle(time, boost, hold, lines)
+    assert figures["bias_settle_ns"] == pytest.approx(30 * np.log(10), abs=0.05)
+
+
+def test_bias_settle_kick_after_release():
+    time, boost, hold, lines = bias_record({"vbn": (0.8, -0.1, 30e-9)})
+    lines["vbpc"] = 1.0 + 0.05 * np.exp(-np.maximum(time - 400e-9, 0.0) / 20e-9) * (time > 400e-9)
+    figures = measure.bias_settle(time, boost, hold, lines)
+    assert figures["bias_settle_ns"] == pytest.approx(200 + 20 * np.log(5), abs=0.05)
+    assert figures["bias_tau_ns"] == pytest.approx(30, rel=1e-3)
+
+
+def test_bias_settle_not_flat():
+    time, boost, hold, lines = bias_record({"vbn": (0.8, -0.1, 1e-6)})
+    with pytest.raises(ValueError, match="vbn still moves"):
+        measure.bias_settle(time, boost, hold, lines)
+
+
+def test_bias_settle_nothing_to_fit():
+    time, boost, hold, lines = bias_record({"vbn": (0.8, 0.0, 30e-9)})
+    with pytest.raises(ValueError, match="no bias line decays"):
+        measure.bias_settle(time, boost, hold, lines)
+
+
+def test_bias_settle_boost_never_falls():
+    time, _, hold, lines = bias_record({"vbn": (0.8, -0.1, 30e-9)})
+    with pytest.raises(ValueError, match="never falls"):
+        measure.bias_settle(time, np.where(time > 100e-9, 1.2, 0.0), hold, lines)
+
+
 # offset
 
 def test_offset():

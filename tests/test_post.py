@@ -134,6 +134,9 @@ def test_post_wake():
     assert figures["ready_ns"] == pytest.approx(200, abs=1e-3)
     assert figures["lp_settle_ns"] == pytest.approx(50 * math.log(100), abs=0.05)
     assert figures["lp_at_ready_pct"] == pytest.approx(100 * math.exp(-4), rel=1e-3)
+    assert figures["bias_settle_ns"] == pytest.approx(30 * math.log(10), abs=0.05)
+    assert figures["bias_at_release_pct"] == pytest.approx(10 * math.exp(-100 / 30), rel=1e-3)
+    assert figures["bias_tau_ns"] == pytest.approx(50, rel=1e-3)
 
 
 def test_post_mc():

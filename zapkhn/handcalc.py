@@ -24,7 +24,7 @@ R_FILTER = 2.49e3
 
 CGS_INPUT, CGG_INPUT = 159e-15, 181e-15
 C_NODE_C = (56.1 + 56.2 + 54.8 + 14.3 + 11.2 + 15) * 1e-15
-C_NODE_A = (38.1 + 38.3 + 151.6 + 119 + 7.7 + 16.5 + 12 + 15) * 1e-15
+C_NODE_A = (38.1 + 38.3 + 438 + 119 + 7.7 + 16.5 + 12 + 15) * 1e-15
 C_X_DRAINS = (1.53 + 1.27) * 1e-15
 C_X_WIRE = 20e-15
 
@@ -33,7 +33,8 @@ GM_CASCODE_N, GDS_CASCODE_N, GDS_COPY_N = 0.397e-3, 10.7e-6, 1.27e-6
 C_Z = (1.53 + 1.27 + 10) * 1e-15
 
 # filter
-C1_DRAWN, C2_DRAWN = 3.33e-12, 8.23e-12
+C1_DRAWN, C2_DRAWN = 2.97e-12, 8.96e-12
+R_LEAD1, R_LEAD2 = 190.1, 215.9
 C_CLAMP, C_WIRE_Z = 10e-15, 30e-15
 F0_DESIGN = 11.25e6
 
@@ -73,7 +74,9 @@ def filter_response(freq, terms):
     c_x2 = c_x - c_y
     copy1 = terms["alpha"] * (1 / R_FILTER + s * c_x)
     copy2 = terms["alpha"] * (1 / R_FILTER + s * c_x2)
-    z1, z2 = s * c1 + g_z, s * c2 + g_z
+    # the series leads sit between each Z node and its drawn capacitor
+    z1 = 1 / (R_LEAD1 + 1 / (s * C1_DRAWN)) + s * (c1 - C1_DRAWN) + g_z
+    z2 = 1 / (R_LEAD2 + 1 / (s * C2_DRAWN)) + s * (c2 - C2_DRAWN) + g_z
     # HP = beta (IN - BP + LP), BP z1 = copy1 HP, LP z2 = -copy2 beta BP
     bp_per_hp = copy1 / z1
     lp_per_hp = -copy2 * beta * bp_per_hp / z2

@@ -141,6 +141,61 @@ def wake(time, en, ready, lp):
     }
 
 
+def bias_settle(time, boost, hold, lines, fit_span=20e-9):
+    """Return bias_settle_ns, bias_at_release_pct and bias_tau_ns of the bias lines.
+
+    bias_settle_ns runs from BOOST falling until every line stays within 1 % of
+    its final value. bias_at_release_pct is the largest error of a line, in
+    percent of its final value, when HOLD falls. bias_tau_ns is the longest time
+    constant fitted to a line's last decay, from 1 % to 0.1 % with one sign.
+    """
+    time, boost = _pair(time, boost)
+    _, hold = _pair(time, hold)
+    start = edge_time(time, boost, np.max(boost) / 2, rising=False)
+    release = edge_time(time, hold, np.max(hold) / 2, rising=False, after=start)
+    window = _tail(time, 0.05)
+    settle = 0.0
+    at_release = 0.0
+    taus = []
+    for name, line in lines.items():
+        _, line = _pair(time, line)
+        final = _mean(time[window], line[window])
+        band = 0.01 * abs(final)
+        if band == 0:
+            raise ValueError(f"{name} ends at 0 V")
+        if np.ptp(line[window]) > 0.2 * band:
+            raise ValueError(f"{name} still moves over the last 5 % of the record")
+
+        error = line - final
+        at_release = max(at_release, abs(np.interp(release, time, error)) / abs(final))
+        first = np.nonzero(time > start)[0][0]
+        outside = np.nonzero((np.abs(error) > band) & (time > start))[0]
+        if outside.size:
+            i = outside[-1]
+            if i == len(line) - 1:
+                raise ValueError(f"{name} never enters its 1 % band")
+            edge = final + np.sign(error[i]) * band
+            settle = max(settle, _cross(time[i], line[i], time[i + 1], line[i + 1], edge) - start)
+            first = i + 1
+
+        # last decade, cut at a zero crossing
+        keep = (np.sign(error[first:]) == np.sign(error[first])) & (np.abs(error[first:]) > 0.1 * band)
+        stop = np.nonzero(~keep)[0]
+        last = first + (stop[0] if stop.size else len(keep))
+        if last - first >= 10 and time[last - 1] - time[first] >= fit_span:
+            slope = np.polyfit(time[first:last], np.log(np.abs(error[first:last])), 1)[0]
+            if slope < 0:
+                taus.append(-1 / slope)
+
+    if not taus:
+        raise ValueError("no bias line decays from 1 % to 0.1 % with one sign")
+    return {
+        "bias_settle_ns": settle * 1e9,
+        "bias_at_release_pct": 100 * at_release,
+        "bias_tau_ns": max(taus) * 1e9,
+    }
+
+
 def offset_mv(time, lp):
     """Mean of lp in mV over the last 10 % of the record."""
     time, lp = _pair(time, lp)

@@ -1,6 +1,10 @@
-"""Datasheet plots from the run folders of a sign-off run.
+"""Datasheet plots from the run folders of signoff.
 
-    python3 -m zapkhn.plots RUNS DOC    RUNS is build/signoff/zapkhn/spec, DOC the folder for the PNG files
+    python3 -m zapkhn.plots RUNS DOC [ac] [wake]
+
+RUNS is the folder of a whole sign-off run or of a signoff sim run (build/signoff/zapkhn, or its spec
+folder), DOC the folder for the PNG files. With no plot named, both are drawn, and a plot whose
+bench is missing from RUNS is an error.
 
 Needs matplotlib, which only this command imports.
 """
@@ -10,40 +14,78 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wrdata
+from . import measure, wrdata
+
+TYP = "typ (tt, 3.3 V, 27 C)"
+LOGIC = ["en", "boost", "hold", "ready"]
+
+
+def netlist(run):
+    """How the run simulated the core: from its extraction or from its schematic."""
+    cells = run / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"plots: no {cells}")
+    return "extracted core" if "extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+
+
+def ac(pyplot, runs, doc):
+    freq, found = wrdata.read(runs / "ac" / "typ" / "ac.txt", "frequency", ["lp", "bp", "hp"], complex_values=True)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for name in ("lp", "bp", "hp"):
+        axes.semilogx(freq, 20 * np.log10(np.abs(found[name])), label=name.upper())
+    axes.set(xlim=(1e5, 2e8), ylim=(-40, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
+             title=f"AC response, {netlist(runs / 'ac' / 'typ')}, {TYP}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(doc / "ac_typ.png")
+
+
+def wake(pyplot, runs, doc):
+    time, found = wrdata.read(runs / "wake" / "typ" / "wake.txt", "time", LOGIC + ["lp"])
+    start = measure.edge_time(time, found["en"], np.max(found["en"]) / 2)
+    time = (time - start) * 1e9
+    shown = (time >= -20) & (time <= 900)
+    figure, (logic, signal) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100,
+                                              gridspec_kw={"height_ratios": [3, 2]})
+
+    # one lane for each logic signal, top to bottom in wake order
+    level = max(np.max(found[name]) for name in LOGIC)
+    for lane, name in enumerate(LOGIC):
+        offset = 1.5 * (len(LOGIC) - 1 - lane)
+        logic.plot(time[shown], offset + found[name][shown] / level, color=f"C{lane}")
+    logic.set_yticks([1.5 * (len(LOGIC) - 1 - lane) + 0.5 for lane in range(len(LOGIC))],
+                     [name.upper() for name in LOGIC])
+    logic.set_ylim(-0.3, 1.5 * len(LOGIC) - 0.2)
+    logic.set_title(f"Wake from EN, {netlist(runs / 'wake' / 'typ')}, {TYP}")
+
+    signal.plot(time[shown], found["lp"][shown] * 1e3, color="C4")
+    signal.set(xlabel="time from EN rising (ns)", ylabel="LP - VMID (mV)")
+    for axes in (logic, signal):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(doc / "wake_typ.png")
+
+
+PLOTS = {"ac": ac, "wake": wake}
 
 
 def main(argv):
-    if len(argv) != 3:
+    names = argv[3:] or list(PLOTS)
+    if len(argv) < 3 or any(name not in PLOTS for name in names):
         sys.exit(__doc__)
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     runs, doc = Path(argv[1]), Path(argv[2])
-    freq, found = wrdata.read(runs / "ac" / "typ" / "ac.txt", "frequency", ["lp", "bp", "hp"], complex_values=True)
-    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    for name in ("lp", "bp", "hp"):
-        axes.semilogx(freq, 20 * np.log10(np.abs(found[name])), label=name.upper())
-    axes.set(xlim=(1e5, 2e8), ylim=(-40, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
-             title="AC response, schematic, typ (tt, 3.3 V, 27 C)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(doc / "ac_typ.png")
-
-    time, found = wrdata.read(runs / "wake" / "typ" / "wake.txt", "time", ["en", "ready", "lp"])
-    figure, (logic, signal) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    logic.plot(time * 1e9, found["en"], label="EN")
-    logic.plot(time * 1e9, found["ready"], label="READY")
-    logic.set(ylabel="V", title="Wake from EN, schematic, typ (tt, 3.3 V, 27 C)")
-    logic.legend()
-    signal.plot(time * 1e9, found["lp"] * 1e3)
-    signal.set(xlabel="time (ns)", ylabel="LP - VMID (mV)")
-    for axes in (logic, signal):
-        axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(doc / "wake_typ.png")
+    if (runs / "spec").is_dir():
+        runs = runs / "spec"
+    for name in names:
+        try:
+            PLOTS[name](pyplot, runs, doc)
+        except ValueError as error:
+            sys.exit(f"zapkhn.plots {name}: {error}")
 
 
 if __name__ == "__main__":

@@ -35,9 +35,15 @@ def loop(folder, args):
     }
 
 
+BIAS_LINES = ["vbn", "vbp", "vbnc", "vbpc"]
+
+
 def wake(folder, args):
-    time, v = wrdata.read(os.path.join(folder, "wake.txt"), "time", ["en", "ready", "lp"])
-    return measure.wake(time, v["en"], v["ready"], v["lp"])
+    names = ["en", "boost", "hold", "ready", "lp"] + BIAS_LINES
+    time, v = wrdata.read(os.path.join(folder, "wake.txt"), "time", names)
+    figures = measure.wake(time, v["en"], v["ready"], v["lp"])
+    figures.update(measure.bias_settle(time, v["boost"], v["hold"], {name: v[name] for name in BIAS_LINES}))
+    return figures
 
 
 def mc(folder, args):

@@ -25,30 +25,36 @@ restores the sign.
 
 ## Results
 
-Whole sign-off run of `signoff/zapkhn.toml` (`make test`), every figure from the schematic netlists
-(no layout is drawn yet), at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), ss (ss, 3.0 V, 1.08 V, -40 C,
-passives wcs) and ff (ff, 3.6 V, 1.32 V, 85 C, passives bcs).
+Whole sign-off run of `signoff/zapkhn.toml` in `make test`, at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C),
+ss (3.0 V, 1.08 V, -40 C, passives wcs), ss_hot (ss transistors, 3.0 V, 1.08 V, 85 C, passives bcs),
+ff (3.6 V, 1.32 V, 85 C, passives bcs) and ff_cold (ff transistors, 3.6 V, 1.32 V, -40 C, passives
+wcs). The core (both DDCCs, the bias, R1, R2, C1, C2 and the clamps) and the lone ddcc of the ddcc and
+loop benches are simulated from the netlists that signoff extracts from the drawn layout, with wiring
+capacitance. The level shifters, the readback gates and the bench drivers come from their schematics,
+so signoff labels these rows "on the schematic". Source "extracted" below means the core extracted in
+that way.
 
-| figure | limit | typ | ss | ff | source |
-|---|---|---|---|---|---|
-| LP -3 dB frequency | 8.0 to 14.5 MHz | 11.68 | 9.43 | 15.04 (missed) | schematic |
-| Q from the BP response | 0.60 to 0.85 | 0.782 | 0.754 | 0.842 | schematic |
-| BP centre frequency | 10.7 to 11.8 MHz at typ | 11.27 | | | schematic |
-| LP gain at 100 kHz | 0 +- 0.5 dB | -0.002 | -0.003 | -0.002 | schematic |
-| response error against the ideal biquad | at most 1 dB | 1.80 (missed) | 1.47 (missed) | 2.51 (missed) | schematic |
-| EN to READY | at most 500 ns | 379 | 379 | 379 | schematic |
-| EN to LP within 1 % | at most 500 ns | 360 | 374 | 392 | schematic |
-| LP error when READY rises | at most 1 % | 0.52 | 0.85 | 2.99 (missed) | schematic |
-| X-follower phase margin | at least 45 deg | 46.1 | 39.5 (missed) | 53.7 | schematic |
-| AVDD current, EN low | at most 1 uA at ff | | | 0.0054 | schematic |
-| AVDD current, ready | at most 2.4 mA at typ | 1.097 | | | schematic |
-| LP offset, abs mean + 3 sigma, 30 samples | at most 20 mV at typ | 14.9 | | | schematic |
-| LP noise, 1 kHz to 20 MHz (stretch) | at most 300 uV | 98.7 | | | schematic, .noise |
-| LP THD, 1 MHz, 400 mVpp (stretch) | at most -40 dBc | -38.8 (missed) | | | schematic |
+| figure | limit | typ | ss | ss_hot | ff | ff_cold | source |
+|---|---|---|---|---|---|---|---|
+| LP -3 dB frequency (MHz) | 8.0 to 14.5 | 9.55 | 7.57 (missed) | 13.35 | 12.74 | 7.42 (missed) | extracted, ac |
+| Q from the BP response | 0.60 to 0.85 | 0.680 | 0.649 | 0.793 | 0.745 | 0.636 | extracted, ac |
+| BP centre frequency (MHz) | 10.7 to 11.8 at typ | 11.28 | | | | | extracted, ac |
+| LP gain at 100 kHz (dB) | 0 +- 0.5 | -0.002 | -0.003 | -0.002 | -0.002 | -0.002 | extracted, ac |
+| response error (dB) | at most 1 | 1.53 (missed) | 0.98 | 3.12 (missed) | 2.54 (missed) | 0.66 | extracted, ac |
+| X-follower phase margin (deg) | at least 45 | 52.2 | 45.8 | 63.7 | 59.0 | 40.4 (missed) | extracted ddcc, loop |
+| EN to READY (ns) | at most 500 | 479.3 | 479.4 | 479.4 | 479.3 | 479.3 | extracted, wake |
+| EN to LP within 1 % (ns) | at most 500 | 344.1 | 359.1 | 336.2 | 327.9 | 365.3 | extracted, wake |
+| LP error when READY rises (%) | at most 1 | 0.033 | 0.068 | 0.071 | 0.014 | 0.040 | extracted, wake |
+| AVDD current, EN low | at most 1 uA at ff | | | | 3.8 nA | | extracted, pd |
+| AVDD current, ready | at most 2.4 mA at typ | 1.097 mA | | | | | extracted, iq |
+| LP offset, mean +- 3 sigma, worst side | at most 20 mV at typ | 14.3 mV, 30 samples | | | | | extracted, mc |
+| LP noise, 1 kHz to 20 MHz (stretch) | at most 300 uV | 89.8 uV | | | | | extracted, .noise |
+| LP THD, 1 MHz, 400 mVpp (stretch) | at most -40 dBc | -39.0 (missed) | | | | | extracted, thd |
 
-The verdict of that run is SIGNOFF OPEN: every miss, and every part that is not built yet (the drawn
-core, the Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow), stands in
-signoff/pending, which CI prints.
+The verdict of that run is SIGNOFF OPEN: the misses above, and the parts not built yet (the Verilog-A
+model, the sequencer's self-checking bench and its OpenROAD flow), stand in signoff/pending with their
+reasons, and CI prints that list. The core's own configuration, signoff/zapkhn_core.toml, adds DRC,
+LVS and extraction of the drawn cells and the LP cutoff on the extracted core (see Layout).
 
 ## Sign-off
 
@@ -59,16 +65,46 @@ off.
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, `signoff`, Python 3 and the ihp-sg13g2 kit
-under PDK_ROOT. Python packages (NumPy, pytest) go into build/venv, which `make` creates.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, KLayout, Magic, netgen, `signoff`, Python 3
+and the ihp-sg13g2 kit under PDK_ROOT. PYTHON_EXE must name a Python with KLayout's klayout module.
+Python packages (NumPy, pytest) go into build/venv, which `make` creates.
 
     make sim CORNER=typ     # AC, noise and THD benches at one corner (VDD= and TEMP= move it)
     make test               # build, pytest, then signoff run on every configuration in signoff/
 
 `make wake CORNER=ff TEMP=85` runs the wake bench, `make mc SEED=1` a 30-sample mismatch draw,
 `make handcalc` the hand calculation beside the ddcc_v, ddcc_i and ac benches, and `make plots` the
-datasheet plots from the last whole run. The targets layout, drc, lvs, pex, model-check and
-sweep-thd exist and fail, because those parts are not built yet.
+datasheet plots from the last whole run. The targets model-check and sweep-thd exist and fail,
+because those parts are not built yet.
 
 doc/datasheet.md describes the macro, doc/design_review.rst keeps the plan review and
 doc/design_notes.md the design failures met.
+
+## Layout
+
+`make layout` draws ddcc and the core into build/layout/ with KLayout and the kit's PCells, and their
+pictures into doc/. layout/core.py takes every device and size from spice/ddcc.sp, spice/bias.sp and
+spice/core.sp, so it must be run again after any change to them. `make drc`, `make lvs` and `make pex`
+judge the GDS through signoff/zapkhn_core.toml, where bias and lshift stay schematic. The kit's deck
+only passes or fails LU.b and the wide-line spacing rules, so `make drc` then runs layout/rules.py on
+the core, which measures them.
+
+| figure | value | source |
+|---|---|---|
+| ddcc size | 91.6 x 103.2 um, 9,453 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
+| core size | 512.0 x 120.9 um, 61,907 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
+| farthest N+ outside a well from a substrate tie | 17.4 um (LU.b: at most 20) | layout, `make drc` |
+| smallest space beside a wide line | 0.6 um, no violation | layout, `make drc` |
+
+Each DDCC has its four input devices in a common-centroid quad between dummies and its X and Z output
+devices interdigitated. R1 and R2 are interleaved 2 um rppd units between dummies, and the series leads
+of C1 and C2 are drawn beside them. C1 and C2 are equal units in one cap_cmim array, whose count and
+size the script chooses so that both areas come within 0.6 % of the schematic's, inside the 1 % that
+LVS allows. With the present schematic they are 12 and 36 units of 12.86 um square, 0.21 % over and
+0.36 % under.
+
+The whole run of signoff/zapkhn_core.toml simulates the ac bench on the extracted core, with the level
+shifters from their schematics, and gives the LP cutoffs of the table above. Because the level shifters
+are not drawn, signoff holds that row to the schematic (item lp_cutoff/schematic in signoff/pending).
+
+![core layout](doc/layout_core.png)

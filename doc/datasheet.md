@@ -21,8 +21,9 @@ integrates on C1 into BP. U2 forms -BP at its X node, and its Z current integrat
 | LP | -w0^2 / D(s) | inverting, DC gain -1 |
 
 D(s) = s^2 + s w0/Q + w0^2, with w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1 / (R2 C2)) for ideal
-conveyors. The drawn C1 (3.33 pF) and C2 (8.23 pF) are the totals less the Z-node parasitics, and
-their ratio is set below 1:2 against the Q rise that the X-follower lag causes.
+conveyors. The drawn C1 (2.97 pF) and C2 (8.96 pF) are the totals less the Z-node parasitics, and
+their ratio is set at 1:3 against the Q rise that the X-follower lag causes. Each capacitor is reached
+through a short rppd (190 and 216 ohm), whose phase lead of omega r C offsets the follower lag at typ.
 
 ## Block diagram
 
@@ -57,9 +58,15 @@ EN must stay low until both supplies are up.
 | state | ENABLE | BOOST | HOLD | READY | leaves when |
 |---|---|---|---|---|---|
 | OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser |
-| WAKE | 1 | 1 | 1 | 0 | 6 clocks, ENABLE_RB high and HOLD_RB high |
+| WAKE | 1 | 1 | 1 | 0 | 3 clocks, ENABLE_RB high and HOLD_RB high |
+| PAUSE | 1 | 0 | 1 | 0 | 8 clocks |
 | SETTLE | 1 | 0 | 0 | 0 | 10 clocks and HOLD_RB low |
 | ON | 1 | 0 | 0 | 1 | EN low |
+
+BOOST ends eight clocks before HOLD is released, so the step that the end of the boost puts on the
+bias lines settles while BP and LP are still clamped. READY rises 23 to 24 clocks after EN, depending
+on the phase of EN against the clock. The wake bench raises EN just after an edge of its 20 ns clock
+and gives 479 ns.
 
 EN low or RST_N low clears the synchroniser and the state at once, so the macro powers down with no
 clock edge. The state leaves OFF on the clock edge after the second synchroniser flop rises. The
@@ -81,55 +88,62 @@ OFF state when DVDD is absent.
 
 ## Electrical characteristics
 
-All figures come from the whole sign-off run of signoff/zapkhn.toml on the schematic netlists (no
-layout is drawn yet), with IN fed through 1 kohm, LP loaded by a second section and BP and HP each by
-a powered DDCC input. Corners: typ (tt, 3.3 V, 27 C), ss (ss, 3.0 V, -40 C, passives wcs), ff (ff,
-3.6 V, 85 C, passives bcs).
+All figures come from the whole sign-off run of signoff/zapkhn.toml in `make test`, with the core (both
+DDCCs, the bias, R1, R2, C1, C2 and the clamps) and the lone ddcc of the ddcc and loop benches
+simulated from their extracted layout with wiring capacitance, and the level shifters and drivers from
+their schematics. IN is fed through 1 kohm and LP, BP and HP each drive the IN pin of a second section.
+Corners: typ (tt, 3.3 V, 27 C), ss (3.0 V, -40 C, passives wcs), ss_hot (ss transistors, 3.0 V, 85 C,
+passives bcs), ff (3.6 V, 85 C, passives bcs), ff_cold (ff transistors, 3.6 V, -40 C, passives wcs).
 
 | parameter | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
-| LP -3 dB frequency | ss, typ, ff | 9.43 | 11.68 | 15.04 | 8.0 to 14.5 MHz | schematic, ac |
-| Q from BP | ss, typ, ff | 0.754 | 0.782 | 0.842 | 0.60 to 0.85 | schematic, ac |
-| BP centre frequency | typ | | 11.27 MHz | | 10.7 to 11.8 MHz | schematic, ac |
-| LP gain at 100 kHz | ss, typ, ff | -0.003 | -0.002 | -0.002 dB | +-0.5 dB | schematic, ac |
-| response error | ss, typ, ff | 1.47 | 1.80 | 2.51 dB | at most 1 dB | schematic, ac |
-| X-follower phase margin | ss, typ, ff | 39.5 | 46.1 | 53.7 deg | at least 45 | schematic, loop |
-| EN to READY | ss, typ, ff | 379 | 379 | 379 ns | at most 500 | schematic, wake |
-| EN to LP within 1 % | 100 mV step | 360 | 360 | 392 ns | at most 500 | schematic, wake |
-| LP error at READY | ss, typ, ff | 0.52 | 0.52 | 2.99 % | at most 1 | schematic, wake |
-| AVDD current, ready | typ | | 1.097 mA | | at most 2.4 | schematic, iq |
-| AVDD current, EN low | ff | | 5.4 nA | | at most 1 uA | schematic, pd |
-| LP offset, abs mean + 3 sigma | typ, 30 samples | | 14.9 mV | | at most 20 | schematic, mc |
-| LP noise, 1 kHz to 20 MHz | typ | | 98.7 uV | | at most 300 (stretch) | schematic, .noise |
-| LP THD, 1 MHz, 400 mVpp | typ | | -38.8 dBc | | at most -40 (stretch) | schematic, thd |
+| LP -3 dB frequency | five corners | 7.42 (ff_cold) | 9.55 | 13.35 MHz (ss_hot) | 8.0 to 14.5 MHz | extracted, ac |
+| Q from BP | five corners | 0.636 | 0.680 | 0.793 | 0.60 to 0.85 | extracted, ac |
+| BP centre frequency | typ | | 11.28 MHz | | 10.7 to 11.8 MHz | extracted, ac |
+| LP gain at 100 kHz | five corners | -0.003 | -0.002 | -0.002 dB | +-0.5 dB | extracted, ac |
+| response error | five corners | 0.66 | 1.53 | 3.12 dB (ss_hot) | at most 1 dB | extracted, ac |
+| X-follower phase margin | five corners | 40.4 (ff_cold) | 52.2 | 63.7 deg | at least 45 | extracted ddcc, loop |
+| EN to READY | five corners | 479.3 | 479.3 | 479.4 ns | at most 500 | extracted, wake |
+| EN to LP within 1 % | 100 mV step, five corners | 327.9 | 344.1 | 365.3 ns | at most 500 | extracted, wake |
+| LP error at READY | five corners | 0.014 | 0.033 | 0.071 % | at most 1 | extracted, wake |
+| AVDD current, ready | typ | | 1.097 mA | | at most 2.4 | extracted, iq |
+| AVDD current, EN low | ff | | 3.8 nA | | at most 1 uA | extracted, pd |
+| LP offset, mean +- 3 sigma, worst side | typ, 30 samples | | 14.3 mV | | at most 20 | extracted, mc |
+| LP noise, 1 kHz to 20 MHz | typ | | 89.8 uV | | at most 300 (stretch) | extracted, .noise |
+| LP THD, 1 MHz, 400 mVpp | typ | | -39.0 dBc | | at most -40 (stretch) | extracted, thd |
 
-The rows LP -3 dB frequency at ff, response error, phase margin at ss and LP error at READY at ff are
-missed, and stand in signoff/pending. The noise figure is from .noise, since ngspice devices are
+The LP cutoff at ss and ff_cold, the response error at typ, ss_hot and ff, the phase margin at ff_cold
+and the THD are missed, and stand in signoff/pending with their causes. The noise figure is from .noise, since ngspice devices are
 silent in transient. A by-hand .noise run of one 2.5 kohm rppd alone (res_typ, 27 C, outside the
 sign-off) gave 6.44 nV/sqrt(Hz), its thermal noise, so the resistors are counted.
 
-DDCC terms at typ, from the ddcc_v and ddcc_i benches (schematic, `make handcalc`, which prints the
-hand calculation beside them):
+DDCC terms at typ, from the ddcc_v and ddcc_i benches of the extracted ddcc (`signoff sim
+signoff/zapkhn.toml ddcc_v ddcc_i --corner typ`; `make handcalc` prints the hand calculation beside
+them, and doc/design_notes.md compares both at every corner):
 
 | term | value |
 |---|---|
 | beta (Y1, Y2, Y3 to X) | 0.973 |
-| beta phase at 11.25 MHz | -6.4 deg |
-| beta -3 dB frequency | 182 MHz |
+| beta phase at 11.25 MHz | -8.4 deg |
+| beta -3 dB frequency | 142 MHz |
 | alpha (X to Z) | 0.991 |
-| alpha phase at 11.25 MHz | +2.7 deg |
-| C_X | 243 fF |
-| C_Y | 159 fF |
+| alpha phase at 11.25 MHz | +3.0 deg |
+| C_X | 331 fF |
+| C_Y | 183 fF |
 | R_X | 71 ohm |
 | R_Z | 29 Mohm |
-| C_Z | 19 fF |
+| C_Z | 9 fF |
 
-Area is not given yet, because the core is not drawn.
+The core measures 512.0 by 120.9 um, 61,907 um2 (core.area_um2 of `signoff run
+signoff/zapkhn_core.toml --only lvs`), and each ddcc 91.6 by 103.2 um.
+
+![core layout, from make layout](layout_core.png)
 
 ## Plots
 
-The plots are written by zapkhn/plots.py (`make plots`) from the run folders of the whole sign-off run.
+The plots are written by zapkhn/plots.py (`make plots`) from the run folders of the whole sign-off run
+or of a `signoff sim` run.
 
-![AC response at typ, schematic, from the ac bench of the whole sign-off run](ac_typ.png)
+![AC response at typ, extracted core, from the ac bench of the whole sign-off run](ac_typ.png)
 
-![Wake from EN at typ, schematic, from the wake bench of the whole sign-off run](wake_typ.png)
+![Wake from EN at typ, extracted core, from the wake bench of the whole sign-off run](wake_typ.png)

@@ -52,9 +52,110 @@ current sources. The NMOS output devices and copies (4.8/1 um) went to 9.6/2 um 
 
 With VMID fed through 10 ohm, the operating point of the whole bench failed at ss (gmin and source
 stepping both failed, ngspice's transient fallback stopped with trouble at node vmid), while each part
-alone converged. A 1 Tohm shunt on every node helped at typical only. ngspice's transient operating
-point with 10 ns steps (optran 1 1 1 10n 5u 0, set in the sign-off configuration) converges at every
-corner. Sign-off notes each bench whose operating point came from that fallback.
+alone converged. The first fixture loaded BP and HP with lone DDCCs wired as integrators (Z fed back to
+Y2). They converged on their own, and the device under test converged by plain Newton without them, but
+together they failed at every corner below typical. The fixture now loads LP, BP and HP each with the IN
+pin of a whole second section, as the specification asks, and with the first pairing of the inputs the
+operating point then converges by gmin stepping at every corner (23 s at ff_cold, 3.6 V).
+
+Pairing Y1 with the X sense (see below) made the X output of a section drive the bootstrapped Y1 gate
+of the section it loads. In decks run at ff_cold, 3.6 V, gmin and source stepping then failed with the
+HP load section in place, and passed in 4 s with only the BP or the LP load, or with the first pairing.
+In the sign-off runs of the ac and iq benches at ff_cold the transient fallback also stopped with
+'timestep too small'. A transient with the supplies ramped over 5 us and held for 35 us more (optran 0
+0 0 5n 40u 5u, a deck of the ac bench at ff_cold) ended in a wrong state: BP of the device at 0.58 V,
+the BP nodes of two load sections at 0.51 V and 0.8 mV, and X2 of the device at 1.57 V where 2 VMID - BP
+asks for 2.7 V. The levels fit a held state of that pairing: BP shares a pair with LP in U1 and with
+VMID in U2, both pairs are fully switched when BP is far from them, the followers still close through
+their Y1/XS pairs, and neither integrator is fed back. With Y1 and Y2 sharing a pair each follower
+closes through its Y3/XS pair, and the ac and loop benches of the extracted core converge by gmin
+stepping at every corner.
+The first pairing is kept for that reason. The configuration still sets the transient fallback, for
+runs whose gmin and source stepping fail.
+
+With the core extracted, the first whole sign-off run lost the wake figures at ss and ff_cold, where
+gmin and source stepping of the powered-down state ran until the bench's 30 minutes were gone, and one
+mismatch draw (seed 24), where stepping and the transient fallback after it both failed. Going straight
+to the transient operating point (optran 0 0 0 10n 5u 0 in the control block) found that draw's state
+in 51 s, with LP 4.05 mV from VMID, and the powered-down state of the wake bench at ss and ff_cold in
+about a minute. In the mismatch run, 10 ns steps then failed for the draw of seed 16 and 20 ns steps for
+6 of the 30 draws ('timestep too small'), while 5 ns steps converged for all 30 (|mean| + 3 sigma of
+14.3 mV, `signoff sim signoff/zapkhn.toml mc`, core extracted). The mismatch bench uses 5 ns steps and
+the wake bench 10 ns. That the operating point of this circuit depends on such a choice is an open
+weakness of the bench, not of a row. The wake bench now also raises EN at 71 ns in place of 211 ns, at the same phase of its clock,
+and ends at 0.8 us, to keep its run short. Its transient operating point is taken before the
+sequencer's outputs are defined, with HOLD low, so the record starts with LP up to 1.6 V from VMID until
+the OFF state asserts HOLD. At typ LP is back within 1 mV of VMID about 40 ns before EN rises.
+
+## Corner supplies overridden by the fixture
+
+benches/fixture.sp defined vdd = 3.3 and dvdd = 1.2 after the sign-off header. ngspice keeps the last
+definition of a parameter, so every corner of the first whole circuit ran at 3.3 V and 1.2 V, with only
+the models and the temperature of its corner. The two lines are gone, and each corner now runs at its
+own supplies. The figures of the first circuit at ss and ff in the design review were taken at 3.3 V.
+
+## Y1 paired with the Y2 input
+
+With Y1 and Y2 sharing tail sa, BP stands 1.7 dB above the ideal biquad at 1 MHz, falling towards f0,
+while LP sits 0.9 dB low near f0, and the LP cutoff reads 2 MHz below the BP centre (runs at typ of
+`signoff sim signoff/zapkhn.toml ac`). The Y2 device's gate capacitance couples BP to a tail that follows
+IN, so IN feeds the BP integrator directly. Pairing Y1 with XS and Y3 with Y2 keeps V_X = Y1 - Y2 + Y3,
+turns the BP error into a uniform offset set by the lag and takes the response error at typ to 0.83 dB,
+but fails the operating point at ff_cold (see above). The first pairing stays, and the response row
+stays open.
+
+## Follower lag and its spread with temperature
+
+With IBIAS constant, the gm of the input pairs and of the output devices both fall with temperature,
+and the follower's crossover goes with their product. In the loop bench it falls from 115 MHz at
+ff_cold to 63 MHz at ss_hot with the final 380 fF compensation cap, while the X pole (R with C_X of
+220 fF and the next section's Y1 gate) stays put. More compensation cap raises the margin at -40 C
+but doubles the lag at 85 C, where the passives are also fastest, so f0 and Q rise together at ss_hot.
+
+Each integrator now gets a phase lead from an rppd in series with its capacitor (2 by 0.7 um at C1, 2
+by 1.1 um at C2), a lead of omega r C at f0. It centres the lag at typ: with Y1 paired with XS the ac
+run at typ gave 0.83 dB of response error against 1.33 dB without leads. With the pairs of the final
+circuit it gives 1.69 dB, where the first circuit, with no leads and a smaller compensation cap, gave
+1.80 dB. It costs HP r1/R1 of gain above f0
+and puts a zero at 1/(2 pi r2 C2) in LP, which reads 0.9 dB high at 44 MHz, where the ideal LP is
+below the -20 dB floor of the response row. The lead tracks the passives and not the transistors, so
+the spread of the lag over temperature remains.
+
+Other levers tried in the scratch loop deck (U1 with R, its sense gate and a second ddcc's Y1 as load):
+Miller compensation from node A to X, with or without an rppd in series, lost 10 to 30 degrees of
+margin; R halved with output devices twice as wide gained 13 degrees at the same crossover but left the
+spread unchanged; a PMOS in triode (gate at VSS) in place of the series rppd has an on-resistance that follows
+about half of the spread over the five corners (a DC run of the device alone), and was tried in the
+filter with the first pairing only; a twice wider Y pair or twice the tail current raised the crossover to 150 MHz but left 20 to
+23 degrees of margin. A bias whose current rises with temperature, so that gm stays flat, is the
+remaining lever.
+
+## Hand calculation at the corners
+
+The table sets first-order estimates beside the ddcc_v, ddcc_i and loop benches of the extracted ddcc
+at each corner. The follower lag at f0 is estimated as atan(f0 / f_u) from the loop bench's crossover
+f_u, and the alpha lead as omega R C_X with R = 2.5 kohm and C_X from the ddcc_i bench. The net lag of
+each integrator is the bench's beta lag less its alpha lead. The two series leads add omega r C of
+2.3 and 7.9 degrees (190 and 216 ohm with the drawn 2.97 and 8.96 pF), 10.2 degrees in all, the same
+at every corner because r and R are both rppd. Q is then estimated as Q_p / (1 - Q_p phi), with phi the
+sum of both integrators' net lag less the leads and Q_p = 0.617 from the capacitors with the Y gates and
+wiring that load them. Bench figures come from `signoff sim signoff/zapkhn.toml ddcc_v ddcc_i --corner
+typ,ss,ss_hot,ff,ff_cold` and `signoff sim signoff/zapkhn.toml ac loop` (attempt 6 of the follower
+record), with the core and ddcc extracted.
+
+| corner | f_u (MHz) | lag, hand | lag, ddcc_v | C_X (fF) | lead, hand | lead, ddcc_i | net lag | phi (deg) | Q, hand | Q, ac |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 75.0 | 8.5 | 8.4 | 331 | 3.3 | 3.0 | 5.5 | +0.8 | 0.623 | 0.680 |
+| ss | 87.4 | 7.3 | 7.2 | 324 | 3.3 | 3.4 | 3.8 | -2.6 | 0.600 | 0.649 |
+| ss_hot | 56.7 | 11.2 | 12.2 | 327 | 3.3 | 2.5 | 9.7 | +9.2 | 0.685 | 0.793 |
+| ff | 63.5 | 10.0 | 10.3 | 337 | 3.4 | 2.6 | 7.7 | +5.2 | 0.654 | 0.745 |
+| ff_cold | 96.5 | 6.7 | 6.0 | 333 | 3.4 | 3.5 | 2.5 | -5.1 | 0.585 | 0.636 |
+
+The lag follows f0 / f_u within a degree, and the lead within 0.8 degrees. The estimate of Q is 8 to
+9 % low at the cold corners and typ and 14 to 16 % low at the hot ones. The first-order formula
+leaves out the Y2 coupling of the first pairing and the frequency dependence of the bootstrapped Y3
+gate, which the ac bench carries. The net lag per integrator spans 2.5 to 9.7 degrees against the 3
+degrees, within 1 degree of typ, of the budget, which is the spread described above.
 
 ## Level shifter power-up state
 
@@ -73,7 +174,8 @@ d_cosim's own output delay defaults to 1 ns. It is set to 100 ps, standing for a
 
 ENABLE_RB and HOLD_RB come back through the shifters with no timing relation to CLK and each steers
 several flops, so each passes a two-flop synchroniser. The two clocks fit inside the WAKE and SETTLE
-counts. WAKE also waits for HOLD_RB high, so a HOLD shifter stuck low holds READY low.
+counts, and a WAKE of three clocks is the shortest that the ENABLE_RB synchroniser allows. WAKE also
+waits for HOLD_RB high, so a HOLD shifter stuck low holds READY low.
 
 ## Kick when the boost and the clamps end together
 
@@ -82,12 +184,48 @@ In the wake run at typical, BOOST falls and HOLD is released on the same clock e
 and BP swings to -0.9 V before the filter settles. VBPC was also still 20 mV from its final value at
 the release, because its 10 uA branch has no boost. LP still settles in 360 ns at typical, but at ff
 it settles 13 ns after READY rises. Clamps four times wider (4/0.45 um NMOS, 8/0.45 um PMOS) took the
-LP error at READY from 3.13 % to 2.99 % at ff, so the clamp resistance is not the main cause. The row
-lp_at_ready stays open at ff. Ending the boost some cycles before the clamps release, and a boost on
-VBNC and VBPC, are the candidates.
+LP error at READY from 3.13 % to 2.99 % at ff, so the clamp resistance is not the main cause.
+
+The sequencer now ends the boost in a PAUSE state that keeps HOLD asserted for eight clocks (160 ns).
+After BOOST falls, VBN recovers from its dip with a time constant of 22 to 30 ns over the five
+corners, from a fit of each line of the wake records between 1 % and 0.1 % of its final value, so the
+pause covers more than five of them. The boost also leaves VBP and VBNC a few percent from their final
+values, and at typ, ss and ss_hot these return with time constants of 42 to 59 ns, so the pause covers
+only about three of those. To fit the wake into 480 ns, WAKE is cut to three clocks (the ENABLE_RB
+synchroniser needs that many) and SETTLE to ten. In the wake runs of `signoff sim` at the five corners
+(schematic), every bias line is within 0.45 % of its final value when the clamps open, except at
+ss_hot, where VBNC is 0.65 % away and VBPC, which has no boost and is still slewing, 1.13 %. The
+release itself kicks VBPC by 1.9 to 5.4 %, which sets bias_settle_ns (189 to 224 ns after BOOST
+falls). The LP error at READY is at most 0.07 % and READY rises 479 ns after EN. A boost that leaves
+VBP and VBNC at their final levels, and one on VBPC, would let the pause cover the slow tail.
+
+In the whole sign-off run with the core extracted (typ, doc/wake_typ.png), LP still dips by about
+115 mV about 10 ns after BOOST falls, with HOLD asserted, and is back within a few mV before the clamps
+open, so the 4/0.45 um and 8/0.45 um clamps do not hold LP against the Z currents of the boost's end.
+It costs no row (LP is 0.033 % from final at READY), but it is the first place to look if the pause
+is shortened.
 
 ## Open at the corners
 
-The whole sign-off run of this design leaves these misses, which the corner work must close: the follower phase
-margin at ss (39.5 degrees against 45), the LP error when READY rises at ff (2.99 % against 1 %), the LP
-cutoff at ff (15.04 MHz against 14.5 MHz) and the response row at every corner. The figures of each run stand in signoff/pending.
+The final sizes leave loop_pm open at ff_cold, lp_cutoff and the response row open at several corners,
+each from the spread of the follower lag with temperature and, for the response row, the Y2 coupling
+above. The attempts and their figures are in doc/records/follower_attempts.md, and the open rows with
+the figures of the whole sign-off run in signoff/pending.
+
+## TopMetal1 step at the compensation capacitor
+
+A trial run of layout/core.py with a 12 um cap_cmim at xcc (and an rppd in series with it) failed
+TM1.a in ddcc. The TopMetal1 bar to the top plate was centred on a fixed height, 1.64 um tall, but the
+cmim PCell shrinks its TopMetal1 plate to the grid of its Vmim cuts, so the bar stood 0.23 um above the
+plate and left a 0.17 um step. The bar is now 1.8 um tall and drawn inside the plate that the PCell
+draws, ending at its upper edge, and the same trial passes DRC and LVS.
+
+## READY with EN raised before AVDD
+
+A typical-corner wake run with DVDD up, EN raised at 1.5 us and AVDD ramped from 2.1 to 3.1 us
+(extracted core, outside the sign-off) gave READY at 2.33 us, with AVDD near 0.76 V and LP 258 % of
+its step from its final value. Without AVDD, ENL is low, so ENABLE_RB reads enabled and the sequencer
+passes WAKE and PAUSE with nothing powered. SETTLE then waits only for HOLD_RB to fall, and READY rose
+230 ns into the AVDD ramp, so HOLD_RB fell as soon as the HOLD shifter could drive HOLDL. It is not
+fixed. The wake must not start before AVDD is up, which needs a readback that reads low without AVDD
+or a detector on AVDD. The run is described in Filter crossings, under Runs beyond the requirements.
