@@ -51,7 +51,7 @@ through a short rppd (190 and 216 ohm), whose phase lead of omega r C offsets th
 | EN | input | DVDD | wake request, asynchronous |
 | READY | output | DVDD | LP settled and valid |
 
-EN must stay low until both supplies are up.
+EN must stay low until both supplies are up. ENABLE_RB reads enabled while AVDD is absent, so with EN raised before AVDD the sequencer does not wait for the analog side: in one run outside the sign-off (typ, extracted core, doc/records/crossings.md) READY rose 230 ns into the AVDD ramp with LP 258 % of its step from its final value.
 
 ## Wake and power-down
 
