@@ -124,15 +124,10 @@ def wake(time, en, ready, lp):
     if abs(step) < 1e-3:
         raise ValueError(f"the lp step is {step * 1e3:.3g} mV, under 1 mV")
 
-    band = 0.01 * abs(step)
-    i = np.nonzero(np.abs(lp - final) > band)[0][-1]
-    if i == len(lp) - 1:
-        raise ValueError("lp never enters the 1 % band")
+    settled, _ = _band_entry(time, lp, final, 0.01 * abs(step), "lp")
     if np.ptp(lp[window]) > 0.002 * abs(step):
         raise ValueError("lp still moves over the last 5 % of the record")
 
-    edge = final + np.sign(lp[i] - final) * band
-    settled = _cross(time[i], lp[i], time[i + 1], lp[i + 1], edge)
     at_ready = np.interp(ready_at, time, lp)
     return {
         "ready_ns": (ready_at - start) * 1e9,
@@ -168,15 +163,9 @@ def bias_settle(time, boost, hold, lines, fit_span=20e-9):
 
         error = line - final
         at_release = max(at_release, abs(np.interp(release, time, error)) / abs(final))
-        first = np.nonzero(time > start)[0][0]
-        outside = np.nonzero((np.abs(error) > band) & (time > start))[0]
-        if outside.size:
-            i = outside[-1]
-            if i == len(line) - 1:
-                raise ValueError(f"{name} never enters its 1 % band")
-            edge = final + np.sign(error[i]) * band
-            settle = max(settle, _cross(time[i], line[i], time[i + 1], line[i + 1], edge) - start)
-            first = i + 1
+        entered, first = _band_entry(time, line, final, band, name, np.nonzero(time > start)[0][0])
+        if entered is not None:
+            settle = max(settle, entered - start)
 
         # last decade, cut at a zero crossing
         keep = (np.sign(error[first:]) == np.sign(error[first])) & (np.abs(error[first:]) > 0.1 * band)
@@ -272,6 +261,19 @@ def _vertex(x, y):
     if a >= 0:
         return x[1], y[1]
     return centre - b / (2 * a), c - b * b / (4 * a)
+
+
+def _band_entry(time, signal, final, band, name, first=0):
+    """Time at which signal enters final +- band for good, from sample 'first' on, and the
+    sample after it; None and 'first' when no sample from 'first' on lies outside the band."""
+    outside = np.nonzero(np.abs(signal[first:] - final) > band)[0]
+    if outside.size == 0:
+        return None, first
+    i = first + outside[-1]
+    if i == len(signal) - 1:
+        raise ValueError(f"{name} never enters its 1 % band")
+    edge = final + np.sign(signal[i] - final) * band
+    return _cross(time[i], signal[i], time[i + 1], signal[i + 1], edge), i + 1
 
 
 def _tail(time, fraction):
