@@ -198,6 +198,10 @@ ss_hot, where VBNC is 0.65 % away and VBPC, which has no boost and is still slew
 release itself kicks VBPC by 1.9 to 5.4 %, which sets bias_settle_ns (189 to 224 ns after BOOST
 falls). The LP error at READY is at most 0.07 % and READY rises 479 ns after EN. A boost that leaves
 VBP and VBNC at their final levels, and one on VBPC, would let the pause cover the slow tail.
+In the whole sign-off run with the core extracted (`signoff run signoff/zapkhn.toml` in `make test`), the
+same fit reads longer tails: 61 ns on VBP at ss and 146 ns on VBNC at ss_hot, where a line is 1.68 %
+from its final value when the clamps open (bias_at_release_pct); at typ, ff and ff_cold the slowest
+line returns in 23 to 28 ns. The LP error at READY stays at most 0.071 % at every corner.
 
 In the whole sign-off run with the core extracted (typ, doc/wake_typ.png), LP still dips by about
 115 mV about 10 ns after BOOST falls, with HOLD asserted, and is back within a few mV before the clamps
