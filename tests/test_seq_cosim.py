@@ -47,7 +47,11 @@ def run_deck(tmp_path, corner="typ", readbacks=None):
 
     model, dvdd, temperature = CORNERS[corner]
     deck = DECK.read_text()
-    deck = substitute(deck, "$ROOT/build/rtl/zapkhn_seq.vvp", str(VVP))
+    # ngspice lowers the case of the whole .model line, quoted strings too, so an absolute
+    # path with a capital letter names no file; link the program into the run folder
+    # under a lower-case name and give d_cosim that, as signoff does for the wake bench
+    (tmp_path / "zapkhn_seq.vvp").symlink_to(VVP)
+    deck = substitute(deck, "$ROOT/build/rtl/zapkhn_seq.vvp", "./zapkhn_seq.vvp")
     deck = substitute(deck, ".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {model}")
     deck = substitute(deck, ".param dvdd=1.2", f".param dvdd={dvdd}")
     if temperature is not None:
@@ -61,7 +65,10 @@ def run_deck(tmp_path, corner="typ", readbacks=None):
                             capture_output=True, text=True)
     (tmp_path / "ngspice.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"ngspice failed, see {tmp_path / 'ngspice.log'}"
-    return result.stdout + result.stderr, dvdd
+    log = result.stdout + result.stderr
+    assert "Unable to open input file" not in log, f"d_cosim found no program, see {tmp_path / 'ngspice.log'}"
+    assert "co-simulator" not in log, f"d_cosim ports do not match, see {tmp_path / 'ngspice.log'}"
+    return log, dvdd
 
 
 def figure(log, name):

@@ -170,6 +170,15 @@ current. The capacitors were removed.
 The first cosim run gave 1.23 ns from EN falling to ENABLE falling and every wake figure 0.9 ns late.
 d_cosim's own output delay defaults to 1 ns. It is set to 100 ps, standing for a flop's clock to Q.
 
+## Program path of the cosim test
+
+The sequencer's cosim pytest cases passed in the working tree and failed in a clean clone at a
+path with a capital letter: every figure was missing and ngspice warned that the co-simulator had
+0 of 5 inputs. ngspice lowers the case of the whole .model line, quoted strings too, so d_cosim was
+handed a path that named no file, and vvp said only 'Unable to open input file'. The test now links
+the program into its run folder under a lower-case name, as signoff does for the wake bench, and
+fails at once on either message.
+
 ## Readback crossing
 
 ENABLE_RB and HOLD_RB come back through the shifters with no timing relation to CLK and each steers
