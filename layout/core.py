@@ -471,10 +471,10 @@ def draw_core(layout):
     for device in sorted(devices.values(), key=lambda device: device['model'] != 'bias'):
         if device['model'] not in MODELS:
             if device['model'] not in drawn:
-                drawn[device['model']] = draw_block(layout, device['model'], *read_subckt(device['model']))
-            cell = drawn[device['model']]
-            inner = [port.lower() for port in read_subckt(device['model'])[0]]
-            blocks.append((cell, dict(zip(inner, device['nodes']))))
+                inner, parts = read_subckt(device['model'])
+                drawn[device['model']] = draw_block(layout, device['model'], inner, parts), inner
+            cell, inner = drawn[device['model']]
+            blocks.append((cell, dict(zip((port.lower() for port in inner), device['nodes']))))
 
     # clamps, resistors and capacitors
     for name, model in (('clamps', 'sg13_hv'), ('resistors', 'rppd')):
