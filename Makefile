@@ -7,9 +7,9 @@ CORNER ?= typ
 SEED ?= 0
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd
+.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd flow
 
-all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp
+all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp build/model/zapkhn.osdi
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
@@ -18,6 +18,10 @@ $(VENV)/bin/python:
 build/rtl/zapkhn_seq.vvp: rtl/zapkhn_seq.sv tb/zapkhn_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s zapkhn_seq_cosim -o $@ tb/zapkhn_seq_cosim.sv rtl/zapkhn_seq.sv
+
+build/model/zapkhn.osdi: model/zapkhn.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 test: all pytest signoff
 
@@ -60,7 +64,15 @@ drc: layout
 	signoff run signoff/zapkhn_core.toml --only drc
 	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/rules.py build/layout/core.gds
 
+# model fitted to the extracted ddcc and compared with the core at one corner
+model-check: all layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	python3 flow/run.py
+
 # parts not built yet fail rather than pass
-model-check sweep-thd:
+sweep-thd:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

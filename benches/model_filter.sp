@@ -1,0 +1,38 @@
+zapkhn ac response of the Verilog-A model, loads as in a cascade
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid_source vmid_source 0 1.65
+rvmid vmid_source vmid 10
+iibias 0 ibias 20u
+ribias ibias 0 10meg
+
+* input through 1 kohm
+vin in_source 0 dc 1.65 ac 1
+rin in_source in 1k
+
+* held on: ENABLE high, BOOST and HOLD low
+venable enable 0 {dvdd}
+vboost boost 0 0
+vhold hold 0 0
+ndut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapkhn_fit
+
+* LP, BP and HP each drive the IN pin of a second section
+iibias_lp 0 ibias_lp 20u
+iibias_bp 0 ibias_bp 20u
+iibias_hp 0 ibias_hp 20u
+nlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp avdd dvdd 0 enable boost hold lp_enable_rb lp_hold_rb zapkhn_fit
+nbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp avdd dvdd 0 enable boost hold bp_enable_rb bp_hold_rb zapkhn_fit
+nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd dvdd 0 enable boost hold hp_enable_rb hp_hold_rb zapkhn_fit
+
+.control
+pre_osdi zapkhn.osdi
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 50 1k 200meg
+let lp = v(lp) / v(in)
+wrdata model_filter.txt lp
+.endc
+
+.end

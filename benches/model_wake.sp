@@ -1,0 +1,60 @@
+zapkhn wake from EN on the Verilog-A model, sequencer in d_cosim, as the wake bench
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid_source vmid_source 0 1.65
+rvmid vmid_source vmid 10
+iibias 0 ibias 20u
+ribias ibias 0 10meg
+
+* 100 mV above mid-rail through 1 kohm
+vin in_source 0 dc 1.75
+rin in_source in 1k
+
+* bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD
+vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
+vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
+ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd})
+rclk clk_source clk_pad 50
+rrst rst_source rst_pad 50
+ren en_source en_pad 50
+xclk clk clk_pad dvdd 0 sg13g2_buf_2
+xrst rst_n rst_pad dvdd 0 sg13g2_buf_2
+xen en en_pad dvdd 0 sg13g2_buf_2
+
+* sequencer
+abridge_in [clk rst_n en enable_rb hold_rb] [clk_d rst_n_d en_d enable_rb_d hold_rb_d] to_logic
+aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_d ready_d] zapkhn_seq
+abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac ready_dac] to_dvdd
+.model zapkhn_seq d_cosim simulation="ivlng" sim_args=["./zapkhn_seq.vvp"] delay=100p
+.model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
+.model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
+xenable enable enable_dac dvdd 0 sg13g2_buf_2
+xboost boost boost_dac dvdd 0 sg13g2_buf_2
+xhold hold hold_dac dvdd 0 sg13g2_buf_2
+xready ready ready_dac dvdd 0 sg13g2_buf_2
+xready_load ready_load ready dvdd 0 sg13g2_buf_1
+
+ndut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapkhn_fit
+
+* LP, BP and HP each drive the IN pin of a second section, held on
+vlogic_high logic_high 0 {dvdd}
+iibias_lp 0 ibias_lp 20u
+iibias_bp 0 ibias_bp 20u
+iibias_hp 0 ibias_hp 20u
+nlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp avdd dvdd 0 logic_high 0 0 lp_enable_rb lp_hold_rb zapkhn_fit
+nbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp avdd dvdd 0 logic_high 0 0 bp_enable_rb bp_hold_rb zapkhn_fit
+nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd dvdd 0 logic_high 0 0 hp_enable_rb hp_hold_rb zapkhn_fit
+
+.control
+pre_osdi zapkhn.osdi
+tran 0.2n 0.8u
+let en = v(en)
+let ready = v(ready)
+let lp = v(lp) - v(vmid)
+set wr_singlescale
+set wr_vecnames
+wrdata model_wake.txt en ready lp
+.endc
+
+.end

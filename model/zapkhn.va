@@ -1,0 +1,162 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// KHN biquad of two plus-type DDCC, with the shifters, readbacks and HOLD clamps of the macro.
+// Each conveyor: VX = b1 g(VY1) - b2 g(VY2) + b3 g(VY3) behind R_X + s L_X, IZ = alpha0 IX,
+// so the Z copy carries the current into C_X as well as into R.
+module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, hold, enable_rb, hold_rb);
+  inout in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, hold, enable_rb, hold_rb;
+  electrical in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, hold, enable_rb, hold_rb;
+
+  // internal states, each a node whose voltage is the state
+  electrical y11, y12, y13, y22;
+  electrical ix1, ix2;
+  electrical x2, c1t, c2t;
+  electrical on_shift, hold_shift, enabled, ramp;
+
+  // defaults are the model bench's fit at typ; the bench gives every corner its own
+
+  // conveyor terms, fitted from the ddcc benches
+  parameter real beta1 = 1.001;
+  parameter real beta2 = 1.001;
+  parameter real beta3 = 1.001;
+  // beta(s) = beta0 / (1 + s tbeta), or beta0 (1 - s tbeta) where the input leads (tbeta < 0)
+  parameter real tbeta1 = -2.095e-10;
+  parameter real tbeta2 = -1.594e-10;
+  parameter real tbeta3 = -2.271e-10;
+  parameter real vshape = 1.738 from (0:inf);
+  parameter real even = 0.02622;
+  parameter real alpha0 = 0.9914;
+  parameter real rx = 74.51 from (0:inf);
+  parameter real lx = 5.695e-06 from (0:inf);
+  parameter real cx = 1.113e-13 from [0:inf);
+  parameter real cy1 = 1.824e-13 from [0:inf);
+  parameter real cy2 = 1.69e-13 from [0:inf);
+  parameter real cy3 = 1.081e-13 from [0:inf);
+  parameter real rz = 2.93e+07 from (0:inf);
+  parameter real cz = 3.319e-14 from [0:inf);
+
+  // filter network, the kit's values at the corner
+  parameter real r1 = 2500 from (0:inf);
+  parameter real r2 = 2500 from (0:inf);
+  parameter real rc1 = 190.1 from [0:inf);
+  parameter real rc2 = 216 from [0:inf);
+  parameter real c1 = 2.978e-12 from (0:inf);
+  parameter real c2 = 8.976e-12 from (0:inf);
+
+  // wiring of the core, and the open clamps on BP and LP
+  parameter real cwbp = 5.995e-14 from [0:inf);
+  parameter real cwlp = 6.019e-14 from [0:inf);
+  parameter real cwhp = 4.015e-14 from [0:inf);
+  parameter real cwx2 = 2.543e-14 from [0:inf);
+
+  // control: shifters, wake and clamps
+  parameter real tshift = 3e-9 from (0:inf);
+  parameter real twake = 25e-9 from (0:inf);
+  parameter real ghold = 1e-3 from (0:inf);
+  parameter real roff = 1e7 from (0:inf);
+  parameter real rreadback = 500 from (0:inf);
+  parameter real vsmooth = 0.03 from (0:inf);
+
+  // sequenced = 0: no sequencer, the clamps open thold after ENABLE rises
+  parameter integer sequenced = 1 from [0:1];
+  parameter real thold = 280e-9 from (0:inf);
+  parameter real treset = 5e-9 from (0:inf);
+
+  // supply
+  parameter real iq_on = 1.1e-3 from [0:inf);
+  parameter real iq_off = 4e-9 from [0:inf);
+  parameter real rbias_on = 60e3 from (0:inf);
+  parameter real rbias_off = 1e3 from (0:inf);
+
+  real u_enable, u_hold, en, clamp, g1, g2, g3, e1, e2, rseries, opened;
+
+  analog function real shape;
+    input v, vs, k;
+    real v, vs, k, t;
+    begin
+      t = vs * tanh(v / vs);
+      shape = t * (1 + k * t);
+    end
+  endfunction
+
+  analog function real smooth;
+    input v, vs;
+    real v, vs;
+    begin
+      smooth = 0.5 * (1 + tanh(v / vs));
+    end
+  endfunction
+
+  analog begin
+    // logic inputs, DVDD levels
+    u_enable = smooth(V(enable, vss) - 0.5 * V(dvdd, vss), vsmooth);
+    u_hold = smooth(V(hold, vss) - 0.5 * V(dvdd, vss), vsmooth);
+
+    // clamp opened without a sequencer: a ramp that starts with ENABLE and resets when it falls
+    I(ramp) <+ ddt(V(ramp)) - u_enable * (2 - V(ramp)) * ln(2) / thold + (1 - u_enable) * V(ramp) / treset;
+    opened = smooth(V(ramp) - 1, 0.02);
+    if (sequenced == 0)
+      u_hold = u_enable * (1 - opened) + (1 - u_enable);
+
+    // level shifters, then the bias wake
+    I(on_shift) <+ tshift * ddt(V(on_shift)) + V(on_shift) - u_enable;
+    I(hold_shift) <+ tshift * ddt(V(hold_shift)) + V(hold_shift) - u_hold;
+    I(enabled) <+ twake * ddt(V(enabled)) + V(enabled) - V(on_shift);
+    en = V(enabled);
+    clamp = V(hold_shift);
+
+    // readbacks on DVDD
+    I(enable_rb, vss) <+ (V(enable_rb, vss) - V(dvdd, vss) * smooth(V(on_shift) - 0.5, 0.05)) / rreadback;
+    I(hold_rb, vss) <+ (V(hold_rb, vss) - V(dvdd, vss) * smooth(V(hold_shift) - 0.5, 0.05)) / rreadback;
+
+    // Y inputs: gate load and the pole of each input
+    // BP carries the Y2 gates of both conveyors
+    I(in, vss) <+ cy1 * ddt(V(in, vss));
+    I(bp, vss) <+ 2 * cy2 * ddt(V(bp, vss));
+    I(lp, vss) <+ cy3 * ddt(V(lp, vss));
+    g1 = shape(V(in, vmid), vshape, even);
+    g2 = shape(V(bp, vmid), vshape, even);
+    g3 = shape(V(lp, vmid), vshape, even);
+    I(y11) <+ max(tbeta1, 0) * ddt(V(y11)) + V(y11) - g1 - max(-tbeta1, 0) * ddt(g1);
+    I(y12) <+ max(tbeta2, 0) * ddt(V(y12)) + V(y12) - g2 - max(-tbeta2, 0) * ddt(g2);
+    I(y13) <+ max(tbeta3, 0) * ddt(V(y13)) + V(y13) - g3 - max(-tbeta3, 0) * ddt(g3);
+    I(y22) <+ max(tbeta2, 0) * ddt(V(y22)) + V(y22) - g2 - max(-tbeta2, 0) * ddt(g2);
+
+    // U1: HP = IN - BP + LP, C1 integrates its X current
+    // the X current is a state, L_X dI/dt = en (E - VX) - R I, and an open R in power-down
+    e1 = beta1 * V(y11) - beta2 * V(y12) + beta3 * V(y13);
+    e2 = -beta2 * V(y22);
+    rseries = en * rx + (1 - en) * roff;
+    I(ix1) <+ lx * ddt(V(ix1)) + rseries * V(ix1) - en * (e1 - V(hp, vmid));
+    I(ix2) <+ lx * ddt(V(ix2)) + rseries * V(ix2) - en * (e2 - V(x2, vmid));
+    I(hp, vss) <+ -V(ix1) + cx * ddt(V(hp, vss));
+    I(x2, vss) <+ -V(ix2) + cx * ddt(V(x2, vss));
+    I(bp, vss) <+ -alpha0 * en * V(ix1);
+    I(lp, vss) <+ -alpha0 * en * V(ix2);
+
+    // Z outputs
+    I(bp, vmid) <+ en * V(bp, vmid) / rz + cz * ddt(V(bp, vss));
+    I(lp, vmid) <+ en * V(lp, vmid) / rz + cz * ddt(V(lp, vss));
+
+    // R and C of the filter; R2 and C2 return the second integrator
+    I(hp, vmid) <+ V(hp, vmid) / r1;
+    I(x2, vmid) <+ V(x2, vmid) / r2;
+    I(bp, c1t) <+ V(bp, c1t) / rc1;
+    I(c1t, vss) <+ c1 * ddt(V(c1t, vss));
+    I(lp, c2t) <+ V(lp, c2t) / rc2;
+    I(c2t, vss) <+ c2 * ddt(V(c2t, vss));
+    I(bp, vss) <+ cwbp * ddt(V(bp, vss));
+    I(lp, vss) <+ cwlp * ddt(V(lp, vss));
+    I(hp, vss) <+ cwhp * ddt(V(hp, vss));
+    I(x2, vss) <+ cwx2 * ddt(V(x2, vss));
+
+    // HOLD clamps to mid-rail
+    I(bp, vmid) <+ ghold * clamp * V(bp, vmid);
+    I(lp, vmid) <+ ghold * clamp * V(lp, vmid);
+
+    // supply and reference current
+    I(avdd, vss) <+ en * iq_on + iq_off;
+    I(ibias, vss) <+ V(ibias, vss) * (en / rbias_on + (1 - en) / rbias_off);
+  end
+endmodule

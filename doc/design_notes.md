@@ -240,5 +240,27 @@ A typical-corner wake run with DVDD up, EN raised at 1.5 us and AVDD ramped from
 its step from its final value. Without AVDD, ENL is low, so ENABLE_RB reads enabled and the sequencer
 passes WAKE and PAUSE with nothing powered. SETTLE then waits only for HOLD_RB to fall, and READY rose
 230 ns into the AVDD ramp, so HOLD_RB fell as soon as the HOLD shifter could drive HOLDL. It is not
-fixed. The wake must not start before AVDD is up, which needs a readback that reads low without AVDD
-or a detector on AVDD. The run is described in Filter crossings, under Runs beyond the requirements.
+fixed. The wake must not start before AVDD is up, which needs a detector on AVDD. A readback taken
+from ENH in place of ENL was considered and not built, because ENH rises with AVDD as soon as its
+shifter flips, long before AVDD is up, so the sequence would still run on a partial supply. A detector
+is a new block and goes through the plan review first. The run is described in Filter crossings, under Runs beyond the requirements.
+
+## Model cutoff read high
+
+The first fit of the model read the LP cutoff 3.3 % above the extracted core at typ (9.87 against
+9.55 MHz). The model had the conveyor's own terms but not the wiring of the core, about 60 fF on BP
+and on LP with the open clamps, so both integrators were short of capacitance. With the wiring taken
+from the extracted core's capacitors, less those the extracted ddcc carries on its own pins, the error
+was 2.1 %. R_X and L_X, fitted from 1 to 10 MHz, then gave a little more lag at f0 than the ddcc_v
+bench shows, so each Y input now also carries a time constant fitted to the residual phase up to
+30 MHz, which comes out as a lead of 80 to 290 ps. The error is then within 1.6 % at every corner
+(doc/records/model.md).
+
+## Flow traps
+
+The stock ORFS makefile does not rebuild when config.mk changes, so flow/run.py deletes its work
+folder before each run. Run as `make -C $FLOW_HOME`, the tools write into the installed flow, so the
+script runs `make -f` from its own work folder, with a HOME of its own for KLayout. Reading the SDC
+again after the clock tree makes the clock ideal, so the SDC sets propagated clocks once
+::clock_tree_built is set. The kit's extraction rules hold one nominal model, so both timing corners
+use the same parasitics.
