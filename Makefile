@@ -7,7 +7,7 @@ CORNER ?= typ
 SEED ?= 0
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd flow
+.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd flow seqbench
 
 all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp build/model/zapkhn.osdi
 
@@ -67,6 +67,10 @@ drc: layout
 # model fitted to the extracted ddcc and compared with the core at one corner
 model-check: all layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the sequencer's self-checking bench against the model and its reset test, into build/seqbench
+seqbench:
+	python3 tb/seqbench.py --corner $(CORNER)
 
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:

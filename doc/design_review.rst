@@ -33,13 +33,16 @@ plainly where that test is not built yet.
        15.3 MHz and ss 7.9 MHz.
      - serious
      - Cutoff budgeted from the full D(s), Q held near 0.707 at the corners.
-     - Rows lp_cutoff and bp_q at every corner. The crossing runs of ss transistors with bcs
-       passives and ff transistors with wcs passives are not made yet.
+     - Rows lp_cutoff and bp_q at every corner, with the two crossings of transistors against
+       passives as the corners ss_hot and ff_cold. The other crossings are in
+       doc/records/crossings.md.
    * - R4
      - A scalar model read 12.4 MHz where the transistors gave 10.1 to 11.8 MHz.
      - serious
      - The model carries beta poles, alpha with its C_X zero, C_Y and C_X.
-     - Not built yet: the model and its row model_cutoff are on the pending list.
+     - Row model_cutoff of the model bench at every corner, against the extracted core
+       (doc/records/model.md), and the pytest cases of zapkhn/fit.py on a response of known terms,
+       a swapped sign and garbled sweeps.
    * - R5
      - 50 um2 input devices used the whole offset allowance.
      - moderate
@@ -50,28 +53,34 @@ plainly where that test is not built yet.
        AVDD 3.6 V, and READY still rose.
      - serious
      - Pull-down at least twice the pull-up at that crossing, READY gated by the readbacks.
-     - benches/lshift.sp at the crossings, recorded in doc/records/lshift_crossings.md, and the
-       stuck-readback run of tests/test_seq_cosim.py. The wake rows.
+     - benches/lshift.sp at the crossings, recorded in doc/records/lshift_crossings.md, the
+       stuck-readback run of tests/test_seq_cosim.py, and the four stuck-readback cases of the
+       sequencer bench (row seq_bench), which found ENABLE_RB stuck high unseen until OFF was made
+       to wait for it. The wake rows.
    * - R7
      - EN falling at 100.5 ns and rising at 119.9 ns released the state register's clear inside its
        recovery window.
      - moderate
      - EN is a reset with asynchronous assertion and synchronous release.
-     - The EN pulse cases were run in Icarus outside the repository. The committed self-checking
-       bench and the flow's recovery slack are not built yet (pending).
+     - The sequencer bench (row seq_bench) with EN low pulses of 1, 10 and 19.9 ns ending 0.1 ns
+       before an edge in every state, and RST_N low in every state, and the flow's recovery and
+       removal slack on the clears from run_n (rows flow_slack_slow and flow_slack_fast).
    * - R8
      - The supply power-up order was undefined, so READY could rise with AVDD absent and a BOOST
        latch could power up active.
      - moderate
      - Boost devices in series with ENABLE devices, every latch skewed toward OFF, READY needs the
        readback, EN low until both supplies are up.
-     - benches/lshift_powerup.sp at 60 crossings (recorded). The pd and wake runs in both power-up
-       orders are not made yet (pending).
+     - benches/lshift_powerup.sp at 60 crossings (recorded), and the pd and wake runs in both
+       power-up orders at typ (doc/records/crossings.md). With EN raised before AVDD, READY still
+       rises before AVDD is up, because ENABLE_RB reads enabled without AVDD; this stays open in
+       signoff/pending until an AVDD detector is reviewed and built.
    * - R9
      - At ss and -40 C the input pairs switch fully inside the signal range.
      - moderate
      - Linear range VMID +- 0.2 V, pair overdrive chosen from the swing.
-     - thd bench (stretch row lp_thd). The DC sweep of IN at ss -40 C is not made yet (pending).
+     - thd bench (stretch row lp_thd), the DC sweep of IN over VMID +- 0.3 V at ss -40 C
+       (doc/records/crossings.md) and the THD sweep of ``make sweep-thd``.
    * - R10
      - SETTLE_CYCLES of 8 let READY rise 36 ns before LP settled at the row limits.
      - moderate
@@ -85,7 +94,9 @@ plainly where that test is not built yet.
      - The model gets smooth clamp conductances from BP and LP to VMID, released after the
        sequencer's delay by a continuous EN-driven state, and one off/on transient is compared with
        the transistors.
-     - Not built yet: the rule is in the pending row of the model.
+     - model/zapkhn.va carries both, and the wake step of the model bench runs the same wake as
+       the transistors at every corner; one off/on transient of each is compared in
+       doc/records/model.md.
    * - S2
      - The follower lag exceeds the alpha lead: at typ beta lags 6.4 deg at f0 against a 2.7 deg
        lead, the X loop crosses near 97 MHz with 46 deg, Q reads 0.782 against a passive 0.655, and
@@ -95,7 +106,7 @@ plainly where that test is not built yet.
        Pairing Y1 with the X sense removed most of the BP skirt error but let the filter hold in a
        wrong state at ff_cold, so the first pairing stays. The spread of the lag with temperature
        (crossover 59 to 115 MHz) is not closed: response, lp_cutoff at the cold corners and loop_pm
-       at ff_cold stay open after five recorded attempts.
+       at ff_cold stay open after six recorded attempts.
      - ac rows response, bp_q, lp_cutoff and loop bench row loop_pm at every corner, on the
        extracted core. Attempts in doc/records/follower_attempts.md.
    * - S3

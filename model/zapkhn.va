@@ -135,9 +135,9 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
     I(bp, vss) <+ -alpha0 * en * V(ix1);
     I(lp, vss) <+ -alpha0 * en * V(ix2);
 
-    // Z outputs
-    I(bp, vmid) <+ en * V(bp, vmid) / rz + cz * ddt(V(bp, vss));
-    I(lp, vmid) <+ en * V(lp, vmid) / rz + cz * ddt(V(lp, vss));
+    // Z outputs; R_Z stays in power-down too, as the DC path of BP and LP before the clamps act
+    I(bp, vmid) <+ V(bp, vmid) / rz + cz * ddt(V(bp, vss));
+    I(lp, vmid) <+ V(lp, vmid) / rz + cz * ddt(V(lp, vss));
 
     // R and C of the filter; R2 and C2 return the second integrator
     I(hp, vmid) <+ V(hp, vmid) / r1;

@@ -32,8 +32,8 @@ module zapkhn_seq #(
   logic advance;
 
   // wake synchroniser
-  // run_n clears every other flop, which puts the release of their clear on
-  // a clock edge and never inside their recovery window
+  // run_n clears the state and the counter, which puts the release of their
+  // clear on a clock edge and never inside their recovery window
   assign clear_n = EN & RST_N;
 
   always_ff @(posedge CLK or negedge clear_n)
@@ -47,9 +47,10 @@ module zapkhn_seq #(
 
   // readback synchronisers
   // the readbacks return through the shifters with no timing relation to
-  // CLK, and each of them steers several state and counter flops
-  always_ff @(posedge CLK or negedge run_n)
-    if (!run_n) begin
+  // CLK, and each of them steers several state and counter flops. They keep
+  // running in OFF, so that OFF can see an ENABLE readback stuck high.
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) begin
       enable_rb_meta <= 1'b0;
       enable_rb_sync <= 1'b0;
       hold_rb_meta <= 1'b0;
@@ -71,10 +72,11 @@ module zapkhn_seq #(
 
   assign count_done = count == count_last;
 
-  // WAKE also waits for HOLD_RB high to catch a HOLD shifter stuck low
+  // OFF waits for ENABLE_RB low and WAKE for HOLD_RB high, to catch a
+  // shifter stuck on either side
   always_comb
     case (state)
-      OFF:     advance = 1'b1;
+      OFF:     advance = ~enable_rb_sync;
       WAKE:    advance = count_done & enable_rb_sync & hold_rb_sync;
       PAUSE:   advance = count_done;
       SETTLE:  advance = count_done & ~hold_rb_sync;

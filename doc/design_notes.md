@@ -240,10 +240,17 @@ A typical-corner wake run with DVDD up, EN raised at 1.5 us and AVDD ramped from
 its step from its final value. Without AVDD, ENL is low, so ENABLE_RB reads enabled and the sequencer
 passes WAKE and PAUSE with nothing powered. SETTLE then waits only for HOLD_RB to fall, and READY rose
 230 ns into the AVDD ramp, so HOLD_RB fell as soon as the HOLD shifter could drive HOLDL. It is not
-fixed. The wake must not start before AVDD is up, which needs a detector on AVDD. A readback taken
-from ENH in place of ENL was considered and not built, because ENH rises with AVDD as soon as its
-shifter flips, long before AVDD is up, so the sequence would still run on a partial supply. A detector
-is a new block and goes through the plan review first. The run is described in Filter crossings, under Runs beyond the requirements.
+fixed by the circuit. The wake must not start before AVDD is up, which needs a detector on AVDD. A
+readback taken from ENH in place of ENL was considered and not built, because ENH rises with AVDD as
+soon as its shifter flips, long before AVDD is up, so the sequence would still run on a partial
+supply. A detector is a new block and goes through the plan review first.
+
+Since OFF waits for ENABLE_RB to read low (ENABLE_RB stuck high, below), the same case runs
+differently. benches/wake_en_early.sp (EN at 101 ns, AVDD ramped from 0.3 to 1.3 us, typ, extracted
+core, outside the sign-off) gave ENABLE_RB low at 0.50 us with AVDD at 0.66 V, READY at 1.01 us with
+AVDD at 2.34 V, and LP 0.59 % from its final value at READY, against 258 % before. LP then leaves its
+band while AVDD still rises and is within 1 % for good 1.23 us after EN. A slower ramp would again
+let READY rise with LP unsettled, so the rule that EN stays low until both supplies are up stands. The run is described in Filter crossings, under Runs beyond the requirements.
 
 ## Model cutoff read high
 
@@ -264,3 +271,26 @@ script runs `make -f` from its own work folder, with a HOME of its own for KLayo
 again after the clock tree makes the clock ideal, so the SDC sets propagated clocks once
 ::clock_tree_built is set. The kit's extraction rules hold one nominal model, so both timing corners
 use the same parasitics.
+
+## ENABLE_RB stuck high went unseen
+
+The first run of the self-checking sequencer bench against the model found that ENABLE_RB stuck high
+let READY rise 23 clocks after EN, as in a good wake. run_n cleared the readback synchronisers with
+the state, so the sequencer never looked at ENABLE_RB while it was in OFF. The synchronisers are now
+cleared by RST_N alone and keep running in OFF, and OFF waits for ENABLE_RB to read low before WAKE.
+After an EN low pulse that ends before ENABLE_RB has fallen through its synchroniser, the next wake
+starts one clock later, and the bench allows that clock. A flag that remembered ENABLE_RB low in OFF
+was tried in a copy first and hung in WAKE after 1 ns pulses, because OFF then lasts two clocks,
+less than the readback delay and the synchroniser.
+
+## Sequencer bench traps
+
+A `$finish` in Icarus under d_cosim does not end the ngspice run, so the checker raises DONE and the
+deck stops with `stop when v(done) > 0.5`, with DONE's bridge at 0 V while unknown. For a command
+bench signoff points SPICE_USERINIT_DIR at a start-up file without the kit's sourcepath, so
+tb/seqbench.py points it at its run folder, whose .spiceinit is the kit's with `set norefvalue`, which
+keeps ngspice's progress lines out of the checker's lines. The bridges put each EN edge on an analog
+time step, so the bench runs at 0.1 ns steps and checks the 0.1 ns lead of each pulse to 30 ps.
+At the operating point the sequencer's outputs are still unknown and the bridges give 0 V, so the
+first model had no DC path at BP and LP and ngspice fell back to its transient operating point. R_Z
+now stays in the model in power-down.

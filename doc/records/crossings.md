@@ -143,6 +143,24 @@ One more wake run, from the scratch deck wake_en_early.sp, raises EN at 1.5 us, 
 
 READY stays low while AVDD is absent, but the sequencer walks through WAKE and PAUSE meanwhile. ENABLE_RB reads enabled because ENL is low without AVDD, and HOLD_RB reads holding. In SETTLE the sequencer waits only for HOLD_RB to fall, and its count has long run out. READY rises 230 ns into the AVDD ramp, 770 ns before AVDD is up. LP is then 258 % of its step away from its final value, and it settles 1.63 us after EN, right after the AVDD ramp ends. READY is therefore not a safe sign that LP is valid when EN rises before AVDD is up.
 
+## EN before AVDD, with OFF waiting for ENABLE_RB
+
+After the sequencer was changed so that OFF waits for ENABLE_RB to read low, the case was run again
+with benches/wake_en_early.sp, which is committed: DVDD up, EN rising at 101 ns, and AVDD, VMID, IN,
+the 20 uA references and the load supplies ramped together from 0.3 to 1.3 us, typ, extracted core.
+The command was `signoff sim CONFIG wake_en_early --corner typ --out build/signoff/en_early`, with
+CONFIG a scratch copy of signoff/zapkhn.toml that lists only that bench (not committed).
+
+| Figure | Value |
+|---|---|
+| ENABLE_RB low (OFF may leave) | 0.50 us, AVDD 0.66 V |
+| READY | 1.01 us, AVDD 2.34 V |
+| LP error at READY (lp_at_ready_pct) | 0.59 % |
+| EN to LP within 1 % for good (lp_settle_ns) | 1227.7 ns |
+
+READY now waits for AVDD to reach about 0.66 V and rises 0.3 us before the ramp ends, with LP within
+its 1 % band at that moment. LP then leaves the band while AVDD still rises. Only this ramp was run.
+
 ## Runs not made
 
 - ddcc_i, loop, noise, thd, mc, pd and wake at the three conditions of the first table, which has only the shortest bench of each block.
