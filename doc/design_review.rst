@@ -2,7 +2,9 @@ Plan review
 ===========
 
 The architecture of zapkhn was reviewed before design by reviewers who had no part in it, working
-concrete cases through the plan. A second review of the plan added case S1. Every finding below held
+concrete cases through the plan. A second review of the plan added case S1. The change of the
+sequencer that makes OFF wait for ENABLE_RB was reviewed the same way, with Icarus runs of the RTL and
+of the flow's final netlist with plain readback delays D, and added cases T1 to T4. Every finding below held
 for the plan and was accepted. The last column names the test or run that covers it, and says
 plainly where that test is not built yet.
 
@@ -151,3 +153,39 @@ plainly where that test is not built yet.
      - minor
      - X and XS are separate pins of the drawn ddcc, strapped in the core.
      - loop bench on the extracted ddcc (row loop_pm).
+   * - T1
+     - OFF waits for ENABLE_RB to read low, so after an EN low pulse shorter than the ENABLE readback
+       delay D the wake starts up to one clock late. With EN low for 1 ns in ON, EN to READY was
+       484.0 ns at D = 5 ns, 498.8 ns at D = 19.8 ns and 519.2 ns at D = 20.2 ns, against 479.9 ns
+       before the change. With D at or above one period less clock-to-Q and setup, WAKE also lasts
+       four clocks on a clean wake, which the change did not cause.
+     - serious
+     - Not fixed. A wake that moves the ENABLE_RB check from OFF to the end of WAKE, with a flag for a
+       low readback seen since OFF, kept 479.9 ns in the review's runs but was not built. The
+       readback delay of the model is 3 ns, and the wake rows start from a long OFF, where the
+       change adds nothing. Open in signoff/pending.
+     - The sequencer bench cases of EN low pulses (row seq_bench), which allow one late clock after
+       such a pulse and do not hold the time to READY after it to 500 ns.
+   * - T2
+     - The ENABLE readback synchroniser reset to 0, the value that lets OFF advance, with as many
+       flops as the wake synchroniser. If it left reset one edge later than the wake flops (0.3 ns
+       of skew at RST_N release), ENABLE_RB stuck high still gave READY.
+     - moderate
+     - The ENABLE pair resets to 1, so OFF advances only on a low sampled after reset.
+     - The RST_N cases and the ENABLE_RB stuck-high case of the sequencer bench (row seq_bench).
+       The skewed release itself was run only in the review's Icarus copies.
+   * - T3
+     - With the HOLD shifter stuck low, WAKE raises BOOST while the clamps are open, and stays there
+       with BOOST high while EN is high. READY stays low.
+     - moderate
+     - Not fixed. The boost device is in series with an ENABLE device, so its current only drives
+       the bias lines. Gating OFF on HOLD_RB as well brings back the delay of T1.
+     - The HOLD_RB stuck-low case of the sequencer bench, which checks READY low and BOOST only with
+       the sequencer's own HOLD high.
+   * - T4
+     - One sample of a readback is enough: ENABLE_RB stuck high with a 3 ns low glitch in OFF let
+       the wake go on.
+     - minor
+     - Accepted. A glitch is not a stuck readback, and two or three samples in a row would add
+       clocks to every wake.
+     - None.

@@ -26,10 +26,12 @@ set_output_delay -clock CLK -max 10 [all_outputs]
 set_output_delay -clock CLK -min 0 [all_outputs]
 
 # EN, RST_N and the readbacks have no timing relation to CLK. The readbacks
-# reach only the first flop of a two-flop synchroniser, and EN and RST_N,
-# through clear_n, only the clear of the wake synchroniser, which hands the
-# release on to run_n at a clock edge. They get no input delay, a one-period
-# bound on their wiring and no hold or removal check.
+# reach only the first flop of a two-flop synchroniser. EN and RST_N, through
+# clear_n, reach the clear of the wake synchroniser, which hands the release
+# on to run_n at a clock edge, and RST_N also clears the readback
+# synchronisers, whose ENABLE pair resets to the value that holds OFF. They
+# get no input delay, a one-period bound on their wiring and no hold or
+# removal check.
 set asynchronous_inputs [get_ports {EN RST_N ENABLE_RB HOLD_RB}]
 set_max_delay 20 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

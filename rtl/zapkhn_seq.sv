@@ -48,11 +48,13 @@ module zapkhn_seq #(
   // readback synchronisers
   // the readbacks return through the shifters with no timing relation to
   // CLK, and each of them steers several state and counter flops. They keep
-  // running in OFF, so that OFF can see an ENABLE readback stuck high.
+  // running in OFF, so that OFF can see an ENABLE readback stuck high. The
+  // ENABLE pair resets to 1, so that only a low sampled after reset lets OFF
+  // advance, whichever flop leaves reset first.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      enable_rb_meta <= 1'b0;
-      enable_rb_sync <= 1'b0;
+      enable_rb_meta <= 1'b1;
+      enable_rb_sync <= 1'b1;
       hold_rb_meta <= 1'b0;
       hold_rb_sync <= 1'b0;
     end else begin
