@@ -28,17 +28,25 @@ def netlist(run):
     return "extracted core" if "extracted by Magic" in cells.read_text(errors="replace") else "schematic"
 
 
+AC_CORNERS = {"typ": "typ", "ss_hot": "ss_hot (highest f0)", "ff_cold": "ff_cold (lowest f0)"}
+
+
 def ac(pyplot, runs, doc):
-    freq, found = wrdata.read(runs / "ac" / "typ" / "ac.txt", "frequency", ["lp", "bp", "hp"], complex_values=True)
-    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    for name in ("lp", "bp", "hp"):
-        axes.semilogx(freq, 20 * np.log10(np.abs(found[name])), label=name.upper())
-    axes.set(xlim=(1e5, 2e8), ylim=(-40, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
-             title=f"AC response, {netlist(runs / 'ac' / 'typ')}, {TYP}")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    figure, panels = pyplot.subplots(1, 3, sharey=True, figsize=(9, 3.4), dpi=100)
+    for corner, label in AC_CORNERS.items():
+        freq, found = wrdata.read(runs / "ac" / corner / "ac.txt", "frequency", ["lp", "bp", "hp"],
+                                  complex_values=True)
+        for axes, name in zip(panels, ("lp", "bp", "hp")):
+            axes.semilogx(freq, 20 * np.log10(np.abs(found[name])), label=label)
+    kinds = sorted({netlist(runs / "ac" / corner) for corner in AC_CORNERS})
+    for axes, name in zip(panels, ("LP", "BP", "HP")):
+        axes.set(xlim=(1e5, 2e8), ylim=(-40, 5), xlabel="frequency (Hz)", title=name)
+        axes.grid(True, which="both", alpha=0.3)
+    panels[0].set_ylabel("gain (dB)")
+    panels[0].legend(fontsize=8)
+    figure.suptitle(f"AC response, {', '.join(kinds)}")
     figure.tight_layout()
-    figure.savefig(doc / "ac_typ.png")
+    figure.savefig(doc / "ac_corners.png")
 
 
 def wake(pyplot, runs, doc):

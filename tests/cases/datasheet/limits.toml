@@ -1,0 +1,13 @@
+[[spec]]
+name = "lp_cutoff"
+figure = "ac.lp_f3db_mhz"
+min = 8.0
+max = 14.5
+unit = "MHz"
+
+[[spec]]
+name = "model_cutoff"
+figure = "model.lp_f3db_error_pct"
+min = -3
+max = 3
+unit = "%"

@@ -1,0 +1,2 @@
+* ac at ss
+* core

@@ -1,0 +1,2 @@
+* ac at typ
+* core, extracted by Magic
