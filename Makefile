@@ -7,7 +7,7 @@ CORNER ?= typ
 SEED ?= 0
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd flow seqbench
+.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd duty-cycle flow seqbench
 
 all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp build/model/zapkhn.osdi
 
@@ -76,7 +76,11 @@ seqbench:
 flow:
 	python3 flow/run.py
 
-# parts not built yet fail rather than pass
-sweep-thd:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# long THD sweep on the model at typ and its worst corner, with transistor points beside it
+sweep-thd: all layout
+	$(VENV)/bin/pip install --quiet matplotlib
+	python3 -m zapkhn.sweep thd
+
+# 1,000 EN cycles at 10 % duty on the model at typ, without the sequencer
+duty-cycle: all layout
+	python3 -m zapkhn.sweep duty

@@ -1,0 +1,38 @@
+zapkhn ddcc with Y1 and Y3 swung in antiphase about mid-rail, as IN and LP move in the filter
+
+vavdd avdd 0 {vdd}
+vmid_source vmid_source 0 1.65
+rvmid vmid_source vmid 10
+iibias 0 ibias 20u
+ribias ibias 0 10meg
+
+* U1 with R1, the HP load gate and its own bias, as in the model's ddcc bench
+vlogic_on enh 0 {vdd}
+vlogic_off enl 0 0
+xu1 in bp lp hp hp z avdd 0 vbn vbp vbnc vbpc enh enl ddcc
+xbias ibias vbn vbp vbnc vbpc avdd 0 enh enl 0 enh bias
+vir hp hp_r dc 0
+xr1 hp_r vmid 0 rppd w=2u l=19.07u b=0
+xcw1 hp 0 cparasitic c=20f
+
+* HP drives the IN pin of a second section
+vavdd_load avdd_load 0 {vdd}
+iibias_load 0 ibias_load 20u
+xload hp lp_load bp_load hp_load vmid ibias_load avdd_load 0 avdd_load 0 0 avdd_load 0 avdd_load core
+
+* Y3 mirrors Y1 about 1.65 V, Y2 and Z held at mid-rail
+vy1 in 0 dc 1.65
+vmirror mirror 0 3.3
+ey3 lp 0 mirror in 1
+vy2 bp 0 dc 1.65
+vz z 0 dc 1.65
+
+.control
+dc vy1 1.3 2.0 5m
+let x = v(hp) - 1.65
+set wr_singlescale
+set wr_vecnames
+wrdata ddcc_antiphase.txt x
+.endc
+
+.end

@@ -51,8 +51,7 @@ that way.
 | LP noise, 1 kHz to 20 MHz (stretch) | at most 300 uV | 89.8 uV | | | | | extracted, .noise |
 | LP THD, 1 MHz, 400 mVpp (stretch) | at most -40 dBc | -39.0 (missed) | | | | | extracted, thd |
 
-The verdict of that run is SIGNOFF OPEN: the misses above, and the parts not built yet (the Verilog-A
-model, the sequencer's self-checking bench and its OpenROAD flow), stand in signoff/pending with their
+The verdict of that run is SIGNOFF OPEN: the misses above stand in signoff/pending with their
 reasons, and CI prints that list. The core's own configuration, signoff/zapkhn_core.toml, adds DRC,
 LVS and extraction of the drawn cells and the LP cutoff on the extracted core (see Layout).
 
@@ -65,17 +64,25 @@ off.
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, KLayout, Magic, netgen, `signoff`, Python 3
-and the ihp-sg13g2 kit under PDK_ROOT. PYTHON_EXE must name a Python with KLayout's klayout module.
-Python packages (NumPy, pytest) go into build/venv, which `make` creates.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, KLayout, Magic, netgen, Yosys and
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, `signoff`, Python 3 and the ihp-sg13g2 kit under
+PDK_ROOT. PYTHON_EXE must name a Python with KLayout's klayout module. Python packages (NumPy, pytest)
+go into build/venv, which `make` creates, and `make plots` adds matplotlib.
 
     make sim CORNER=typ     # AC, noise and THD benches at one corner (VDD= and TEMP= move it)
     make test               # build, pytest, then signoff run on every configuration in signoff/
 
 `make wake CORNER=ff TEMP=85` runs the wake bench, `make mc SEED=1` a 30-sample mismatch draw,
 `make handcalc` the hand calculation beside the ddcc_v, ddcc_i and ac benches, and `make plots` the
-datasheet plots from the last whole run. The targets model-check and sweep-thd exist and fail,
-because those parts are not built yet.
+datasheet plots from the last whole run.
+
+| target | runs |
+|---|---|
+| `make model-check CORNER=typ` | the model bench at one corner: fits model/zapkhn.va to the extracted ddcc and compares its LP cutoff and wake with the extracted core |
+| `make seqbench` | the sequencer's self-checking bench against the model (Icarus in d_cosim) and its reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow at 50 MHz, slow and fast corners, 5 % derate |
+| `make sweep-thd` | the THD sweep on the model at typ and its worst corner, with transistor points, into doc/records/sweep_thd.md |
+| `make duty-cycle` | 1,000 on/off cycles on the model, into doc/records/duty_cycle.md |
 
 doc/datasheet.md describes the macro, doc/design_review.rst keeps the plan review and
 doc/design_notes.md the design failures met.

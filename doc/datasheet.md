@@ -51,17 +51,34 @@ through a short rppd (190 and 216 ohm), whose phase lead of omega r C offsets th
 | EN | input | DVDD | wake request, asynchronous |
 | READY | output | DVDD | LP settled and valid |
 
-EN must stay low until both supplies are up. ENABLE_RB reads enabled while AVDD is absent, so with EN raised before AVDD the sequencer does not wait for the analog side: in one run outside the sign-off (typ, extracted core, doc/records/crossings.md) READY rose 230 ns into the AVDD ramp with LP 258 % of its step from its final value.
+EN must stay low until both supplies are up. The sequencer leaves OFF only once ENABLE_RB reads low,
+which it does once AVDD has reached about 0.66 V, so a wake requested before AVDD waits for it, but it
+does not wait for AVDD to be fully up. In one run with AVDD ramped over 1 us (typ, extracted core,
+outside the sign-off, doc/records/crossings.md) READY rose with AVDD at 2.34 V and LP 0.59 % from its
+final value, and a slower ramp can leave LP further out.
 
 ## Wake and power-down
 
 | state | ENABLE | BOOST | HOLD | READY | leaves when |
 |---|---|---|---|---|---|
-| OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser |
+| OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser, and ENABLE_RB low |
 | WAKE | 1 | 1 | 1 | 0 | 3 clocks, ENABLE_RB high and HOLD_RB high |
 | PAUSE | 1 | 0 | 1 | 0 | 8 clocks |
 | SETTLE | 1 | 0 | 0 | 0 | 10 clocks and HOLD_RB low |
 | ON | 1 | 0 | 0 | 1 | EN low |
+
+Wake timing with EN rising 1 ns after a clock edge (edge 0), 20 ns clock:
+
+```
+edge      0  3     6                 14                    24
+time (ns) 0  59    119               279                   479
+EN        _/----------------------------------------------------
+ENABLE    ___/--------------------------------------------------
+BOOST     ___/-----\____________________________________________
+HOLD      --------------------------\___________________________
+READY     ___________________________________________/----------
+state     OFF| WAKE | PAUSE          | SETTLE              | ON
+```
 
 BOOST ends eight clocks before HOLD is released, so the step that the end of the boost puts on the
 bias lines settles while BP and LP are still clamped. READY rises 23 to 24 clocks after EN, depending
@@ -70,7 +87,10 @@ and gives 479 ns.
 
 EN low or RST_N low clears the synchroniser and the state at once, so the macro powers down with no
 clock edge. The state leaves OFF on the clock edge after the second synchroniser flop rises. The
-readbacks pass two-flop synchronisers, and a level shifter that fails to switch keeps READY low. In
+readbacks pass two-flop synchronisers that run in every state, and a level shifter that fails to
+switch keeps READY low: OFF waits for ENABLE_RB low, WAKE for ENABLE_RB and HOLD_RB high, and SETTLE
+for HOLD_RB low. After an EN low pulse shorter than the ENABLE readback delay, the next wake can start
+one clock later. In
 OFF every NMOS gate line is at VSS and every PMOS gate line at AVDD, the X outputs are high-impedance,
 IBIAS is shunted to VSS and BP and LP are clamped to VMID. Each level-shifter latch powers up in its
 OFF state when DVDD is absent.

@@ -294,3 +294,24 @@ time step, so the bench runs at 0.1 ns steps and checks the 0.1 ns lead of each 
 At the operating point the sequencer's outputs are still unknown and the bridges give 0 V, so the
 first model had no DC path at BP and LP and ngspice fell back to its transient operating point. R_Z
 now stays in the model in power-down.
+
+## Model THD reads low
+
+The THD sweep on the model (doc/records/sweep_thd.md) gave LP -45.7 dBc at typ, 1 MHz and 400 mVpp,
+where the thd bench on the extracted core gives -39.0 dBc. The model's even term is fitted to a DC
+sweep of Y1 alone, but in the filter IN and LP swing Y1 and Y3 in antiphase, so the common modes of
+the two input pairs move apart. benches/ddcc_antiphase.sp sweeps the extracted ddcc that way, and its
+square term (0.111/V against the model's 0.052/V) predicts the transistors' second harmonic at 1 MHz
+within 0.5 dB from 200 to 600 mVpp. It is not fixed: the model bench would have to fit its even term
+to the antiphase sweep. At 5 MHz the gap is 13.1 dB, where the transistors' third harmonic rises to
+-50.9 dBc, and that is not traced.
+
+## Duty-cycle transient
+
+`tran 1n` with no step limit caps every step at the print step, about 20 million points for 1,000
+cycles, so benches/model_duty.sp sets a maximum step of 20 ns, which gave 1.25 million points and
+changed the LP error at READY by 0.0003 % against 1 ns steps over 10 cycles. Under the trapezoidal
+rule the EN driver's output rang by 10 mV from step to step while EN was low, so the deck runs Gear
+integration with a gate load on the driver. Past 10 ms wrdata's ten digits repeated time stamps after
+sub-picosecond steps, so the deck sets numdgt=15.
+
