@@ -14,6 +14,7 @@ def test_rows_in_order_with_their_sources(monkeypatch):
     assert lines[0].startswith("| row | figure | unit | limit | typ | ss | ff | ss_hot | ff_cold |")
     assert lines[2] == "| lp_cutoff | ac.lp_f3db_mhz | MHz | 8.0 to 14.5 | 9.553 | 7.572 |  |  |  | extracted, schematic |"
     assert lines[3] == "| model_cutoff | model.lp_f3db_error_pct | % | -3 to 3 | 0.0143 | -1.5 |  |  |  | model |"
+    assert lines[4] == "| lp_offset | mc.lp_offset_mv | mV | -20 to 20 | -14.3 to 13.8 |  |  |  |  | extracted |"
 
 
 def test_row_without_value_fails(monkeypatch):

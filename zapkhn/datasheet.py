@@ -31,18 +31,21 @@ def source(spec, bench, corner):
     """model, extracted or schematic, from what the run of the bench at the corner simulated."""
     if bench in SOURCES:
         return SOURCES[bench]
-    cells = spec / bench / corner / "cells.spice"
+    folders = sorted((spec / bench).glob(f"{corner}_sample_*")) or [spec / bench / corner]
+    cells = folders[0] / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"datasheet: no {cells}")
     return "extracted" if "extracted by Magic" in cells.read_text(errors="replace") else "schematic"
 
 
 def table(spec, config):
+    # a mismatch row gives its corner first, then the statistic, and one value for each side
     values = {}
     with open(spec / "values.csv", newline="") as file:
         for record in csv.DictReader(file):
-            if record["where"] in CORNERS:
-                values[(record["row"], record["where"])] = record
+            corner = record["where"].split(",")[0].strip()
+            if corner in CORNERS:
+                values.setdefault((record["row"], corner), set()).add(float(record["value"]))
     lines = ["| row | figure | unit | limit | " + " | ".join(CORNERS) + " | source |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows_of(config):
@@ -59,7 +62,8 @@ def table(spec, config):
             limit = f"at most {row['max']}"
         if row.get("stretch"):
             limit += " (stretch)"
-        cells = [f"{float(found[corner]['value']):.4g}" if found[corner] else "" for corner in CORNERS]
+        cells = [" to ".join(f"{value:.4g}" for value in sorted(found[corner])) if found[corner] else ""
+                 for corner in CORNERS]
         lines.append(f"| {row['name']} | {row['figure']} | {row.get('unit', '')} | {limit} | "
                      + " | ".join(cells) + f" | {', '.join(kinds)} |")
     return "\n".join(lines)

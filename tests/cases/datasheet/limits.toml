@@ -11,3 +11,10 @@ figure = "model.lp_f3db_error_pct"
 min = -3
 max = 3
 unit = "%"
+
+[[spec]]
+name = "lp_offset"
+figure = "mc.lp_offset_mv"
+min = -20
+max = 20
+unit = "mV"

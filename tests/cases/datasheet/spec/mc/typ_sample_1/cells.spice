@@ -1,0 +1,2 @@
+* mc sample
+* core, extracted by Magic

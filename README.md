@@ -25,7 +25,7 @@ restores the sign.
 
 ## Results
 
-Whole sign-off run of `signoff/zapkhn.toml` in `make test`, at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C),
+Whole sign-off run of `signoff/zapkhn.toml` in `make test`, in CI on a clean clone of commit 483efd5, at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C),
 ss (3.0 V, 1.08 V, -40 C, passives wcs), ss_hot (ss transistors, 3.0 V, 1.08 V, 85 C, passives bcs),
 ff (3.6 V, 1.32 V, 85 C, passives bcs) and ff_cold (ff transistors, 3.6 V, 1.32 V, -40 C, passives
 wcs). The core (both DDCCs, the bias, R1, R2, C1, C2 and the clamps) and the lone ddcc of the ddcc and
@@ -50,6 +50,10 @@ that way.
 | LP offset, mean +- 3 sigma, worst side | at most 20 mV at typ | 14.3 mV, 30 samples | | | | | extracted, mc |
 | LP noise, 1 kHz to 20 MHz (stretch) | at most 300 uV | 89.8 uV | | | | | extracted, .noise |
 | LP THD, 1 MHz, 400 mVpp (stretch) | at most -40 dBc | -39.0 (missed) | | | | | extracted, thd |
+| model LP cutoff against the core (%) | +-3 | +0.01 | +0.87 | -1.12 | -1.58 | +0.62 | model, model bench |
+| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | | model, seqbench |
+| sequencer slack, slow and fast Liberty (ns) | at least 0 | 0.448, 0.158 | | | | | extracted, routed sequencer, flow |
+| sequencer route and antenna violations | 0 | 0 | | | | | extracted, routed sequencer, flow |
 
 The verdict of that run is SIGNOFF OPEN: the misses above stand in signoff/pending with their
 reasons, and CI prints that list. The core's own configuration, signoff/zapkhn_core.toml, adds DRC,

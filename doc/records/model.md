@@ -25,8 +25,9 @@ each corner and compares the model with the extracted core. Its steps are:
 
 ## LP cutoff
 
-Runs: `signoff sim signoff/zapkhn.toml model --corner C`, one corner at a time, on the tree of the
-commit that adds this record. Both cutoffs are from the same run, the core extracted.
+Runs: the model bench of the whole sign-off run in CI on a clean clone of commit 483efd5, which gave
+the same cutoffs as `signoff sim signoff/zapkhn.toml model --corner C`, one corner at a time, on the
+commit that added this record. Both cutoffs of a row are from the same run, the core extracted.
 
 | corner | core (MHz) | model (MHz) | error | row model_cutoff, +-3 % |
 |---|---|---|---|---|
@@ -53,14 +54,14 @@ The extra wiring was 60 fF on BP and on LP (open clamps included), 40 fF on HP a
 ## Wake
 
 One off/on transient of each: EN rises at 71 ns with IN 100 mV above mid-rail, the sequencer in
-d_cosim and the same drivers. Transistors: `signoff sim signoff/zapkhn.toml wake --corner typ`
-(core extracted, shifters from their schematic). Model: the wake step of the model bench at typ,
-with the parameters fitted in that run.
+d_cosim and the same drivers. Both come from the whole sign-off run in CI of commit 483efd5:
+the transistors from its wake bench at typ (core extracted, shifters from their schematic), the model
+from the wake step of its model bench at typ, with the parameters fitted in that run.
 
 | figure | transistors | model |
 |---|---|---|
 | EN to READY | 479.3 ns | 479.3 ns |
-| EN to LP within 1 % | 344.1 ns | 353.0 ns |
+| EN to LP within 1 % | 344.1 ns | 352.9 ns |
 | LP error at READY | 0.033 % | 0.002 % |
 
 READY comes from the same sequencer and readback timing in both, so it agrees. LP settles 9 ns later
@@ -69,9 +70,9 @@ bias_tau_ns of 25.3 ns in that run) and so is a little slower to reach its final
 transistors leave LP 0.033 % from final at READY because their bias lines still move when the clamps
 open (bias_at_release_pct 0.27 % in that run), which the model does not carry.
 
-At the other corners the model gives EN to READY 479.3 to 479.4 ns, LP within 1 % after 361.9 to
-369.4 ns and an error at READY of at most 0.005 % (the runs of the cutoff table). The transistors'
-figures at those corners are in the whole sign-off run, in the datasheet.
+At the other corners of the same run the model gives EN to READY 479.3 to 479.4 ns, LP within 1 %
+after 361.6 to 369.2 ns and an error at READY of at most 0.005 %, and the transistors 479.3 to 479.4 ns,
+327.9 to 365.3 ns and at most 0.071 % (doc/datasheet.md).
 
 ## Not carried
 
