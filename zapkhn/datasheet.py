@@ -11,6 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from zapkhn.plots import netlist
+
 CORNERS = ["typ", "ss", "ff", "ss_hot", "ff_cold"]
 
 # command benches whose figures come from the model or from the routed sequencer
@@ -32,10 +34,7 @@ def source(spec, bench, corner):
     if bench in SOURCES:
         return SOURCES[bench]
     folders = sorted((spec / bench).glob(f"{corner}_sample_*")) or [spec / bench / corner]
-    cells = folders[0] / "cells.spice"
-    if not cells.is_file():
-        raise SystemExit(f"datasheet: no {cells}")
-    return "extracted" if "extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+    return "extracted" if netlist(folders[0]) == "extracted core" else "schematic"
 
 
 def table(spec, config):

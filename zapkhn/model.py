@@ -143,15 +143,15 @@ def passives(folder):
         if len(found) != 1:
             raise BenchError(f"model_passives: {name} printed {len(found)} times")
         values[name] = float(found[0])
-    freq, z = wrdata.read(folder / "model_passives.txt", "frequency", ["z1", "z2"], complex_values=True)
+    freq, found = wrdata.read(folder / "model_passives.txt", "frequency", ["z1", "z2", "yh1", "yh2"],
+                              complex_values=True)
     omega = 2 * math.pi * freq[0]
-    for index, (z_name) in enumerate(["z1", "z2"], start=1):
-        impedance = z[z_name][0]
+    for index in (1, 2):
+        impedance = found[f"z{index}"][0]
         values[f"rc{index}"] = impedance.real
         values[f"c{index}"] = -1 / (omega * impedance.imag)
-    _, clamp = wrdata.read(folder / "model_passives.txt", "frequency", ["yh1", "yh2"], complex_values=True)
-    values["chold_bp"] = clamp["yh1"][0].imag / omega
-    values["chold_lp"] = clamp["yh2"][0].imag / omega
+    values["chold_bp"] = found["yh1"][0].imag / omega
+    values["chold_lp"] = found["yh2"][0].imag / omega
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise BenchError(f"model_passives: {name} = {value}")
@@ -184,7 +184,7 @@ def conveyor(folder):
 
     level, dc = wrdata.read(folder / "model_dc_y1.txt", "v-sweep", ["x"])
     terms["vshape"], terms["even"], _ = fit.dc_shape(level - 1.65, dc["x"])
-    return terms, c_all, r1
+    return terms, c_all
 
 
 def lp_cutoff(folder, name):
@@ -224,7 +224,7 @@ def main(argv=None):
         deck(folder, "model_core", (BENCHES / "model_core.sp").read_text(), header, netlist)
 
         network = passives(folder)
-        terms, c_all, r1_bench = conveyor(folder)
+        terms, c_all = conveyor(folder)
         wires = wiring(Path(netlist).read_text())
         terms.update({name: network[name] for name in ("r1", "r2", "rc1", "rc2", "c1", "c2")})
         terms["cwbp"] = wires["BP"] + network["chold_bp"]
