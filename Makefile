@@ -6,8 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= typ
 SEED ?= 0
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+LAYOUT := build/layout/ddcc.gds build/layout/core.gds
+KLAYOUT_PYTHON = "$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
 
-.PHONY: all test pytest signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd duty-cycle flow seqbench
+.PHONY: all test pytest rules signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd duty-cycle flow seqbench
+.DELETE_ON_ERROR:
 
 all: $(VENV)/bin/python build/rtl/zapkhn_seq.vvp build/model/zapkhn.osdi
 
@@ -23,27 +26,27 @@ build/model/zapkhn.osdi: model/zapkhn.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 pytest: all
 	python3 -m pytest -q tests
 
 # every configuration except the limits files that they include; zapkhn_core judges the drawn core
-signoff: all layout
+signoff: all $(LAYOUT)
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config; \
 	done
 
-sim: all
+sim: all $(LAYOUT)
 	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) $(AT)
 
-wake: all
+wake: all $(LAYOUT)
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
 
-mc: all
+mc: all $(LAYOUT)
 	signoff sim $(CONFIG) mc --seed $(SEED)
 
-handcalc: all
+handcalc: all $(LAYOUT)
 	signoff sim $(CONFIG) ddcc_v ddcc_i ac --corner $(CORNER) $(AT)
 	python3 -m zapkhn.handcalc build/signoff/zapkhn.sim.ddcc_v+ddcc_i+ac/spec
 
@@ -53,19 +56,25 @@ plots: all
 	python3 -m zapkhn.plots build/signoff/zapkhn/spec doc
 
 # drawn core: GDS into build/layout/, pictures of ddcc and core into doc/
-layout:
+# layout/core.py reads its devices from the spice/ netlists, so any of them redraws both cells
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.py $(wildcard spice/*.sp)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd doc=doc
 
-lvs pex: layout
+lvs pex: $(LAYOUT)
 	signoff run signoff/zapkhn_core.toml --only $@
 
-# the kit's deck, then LU.b and the wide-line spacing by the own script
-drc: layout
+# LU.b and the wide-line spacing by the own script, which the sign-off cannot run
+rules: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/ddcc.gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/core.gds
+
+drc: rules
 	signoff run signoff/zapkhn_core.toml --only drc
-	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/rules.py build/layout/core.gds
 
 # model fitted to the extracted ddcc and compared with the core at one corner
-model-check: all layout
+model-check: all $(LAYOUT)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the sequencer's self-checking bench against the model and its reset test, into build/seqbench
@@ -77,10 +86,10 @@ flow:
 	python3 flow/run.py
 
 # long THD sweep on the model at typ and its worst corner, with transistor points beside it
-sweep-thd: all layout
+sweep-thd: all $(LAYOUT)
 	$(VENV)/bin/pip install --quiet matplotlib
 	python3 -m zapkhn.sweep thd
 
 # 1,000 EN cycles at 10 % duty on the model at typ, without the sequencer
-duty-cycle: all layout
+duty-cycle: all $(LAYOUT)
 	python3 -m zapkhn.sweep duty

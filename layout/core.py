@@ -560,4 +560,12 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    # klayout -r ends with status 0 and prints nothing on a SystemExit that carries a message,
+    # so the message is printed here and the run fails
+    try:
+        main()
+    except SystemExit as stop:
+        if isinstance(stop.code, str):
+            print(stop.code, file=sys.stderr)
+            sys.exit(1)
+        raise

@@ -315,3 +315,10 @@ rule the EN driver's output rang by 10 mV from step to step while EN was low, so
 integration with a gate load on the driver. Past 10 ms wrdata's ten digits repeated time stamps after
 sub-picosecond steps, so the deck sets numdgt=15.
 
+## Layout script stopped with status 0
+
+layout/core.py stops with SystemExit and a message when a netlist holds a device or a row that it
+cannot draw. Under `klayout -zz -r` (KLayout 0.30.8) such an exit ends with status 0 and prints
+nothing, as a two-line script showed, so make would have gone on with the old GDS or with none. The
+script now prints the message and exits with status 1, and make deletes any GDS that a failed draw
+wrote (.DELETE_ON_ERROR).
