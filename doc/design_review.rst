@@ -4,7 +4,8 @@ Plan review
 The architecture of zapkhn was reviewed before design by reviewers who had no part in it, working
 concrete cases through the plan. A second review of the plan added case S1. The change of the
 sequencer that makes OFF wait for ENABLE_RB was reviewed the same way, with Icarus runs of the RTL and
-of the flow's final netlist with plain readback delays D, and added cases T1 to T4. Every finding below held
+of the flow's final netlist with plain readback delays D, and added cases T1 to T4. The review of the
+drawn core and of the follower amendment added cases from S10 on. Every finding below held
 for the plan and was accepted. The last column names the test or run that covers it, and says
 plainly where that test is not built yet.
 
@@ -153,6 +154,36 @@ plainly where that test is not built yet.
      - minor
      - X and XS are separate pins of the drawn ddcc, strapped in the core.
      - loop bench on the extracted ddcc (row loop_pm).
+   * - S12
+     - In a fresh clone, ``make sim CORNER=typ`` stopped with "layout of core: there is no file
+       build/layout/core.gds", because sim, wake, mc and handcalc built only ``all`` while
+       signoff/zapkhn.toml simulates the drawn ddcc and core.
+     - moderate
+     - The two GDS files are make targets of layout/core.py and the netlists in spice/, and every
+       target that simulates a drawn cell depends on them, so the layout is drawn at most once in a
+       make run and only when it is missing or out of date. layout/core.py now exits with status 1
+       when it stops with a message, which KLayout had reported as success.
+     - The README's commands on a fresh clone: ``make sim CORNER=typ`` and ``make wake CORNER=typ``.
+   * - S13
+     - layout/rules.py measured LU.b and the wide-line spacing only in ``make drc``, which
+       ``make test`` does not run, so a substrate tie moved 25 um away in the core script would land.
+     - moderate
+     - ``make rules`` runs the script on build/layout/ddcc.gds and build/layout/core.gds and fails on
+       a violation or a missing or unreadable file. ``make test`` and ``make drc`` run it.
+     - ``make test`` in CI. Outside CI the target failed, as it must, on a copy of layout/core.py
+       with the row ties moved 25 um down (LU.b 42.4 um, six violations in ddcc), on a missing
+       core.gds and on a truncated one.
+   * - S14
+     - The ac bench of signoff/zapkhn_core.toml instantiated zapkhn, whose level shifters have no
+       layout, so signoff held lp_cutoff to the schematic and the drawn core's one row had no
+       extracted verdict.
+     - moderate
+     - benches/ac_core.sp holds the core alone, its control pins tied to their ON levels through
+       1 kohm, and LP, BP and HP each drive the IN pin of a second section built from a core with its
+       own supply and IBIAS, so the run simulates the extracted core and nothing schematic.
+     - Row lp_cutoff of signoff/zapkhn_core.toml at five corners on the extracted core. It misses at
+       ss (7.57 MHz) and ff_cold (7.42 MHz) and stays open in signoff/pending. The layout fault
+       c2_unit_left_out is still caught by LVS of the core.
    * - T1
      - OFF waits for ENABLE_RB to read low, so after an EN low pulse shorter than the ENABLE readback
        delay D the wake starts up to one clock late. With EN low for 1 ns in ON, EN to READY was

@@ -74,7 +74,7 @@ PDK_ROOT. PYTHON_EXE must name a Python with KLayout's klayout module. Python pa
 go into build/venv, which `make` creates, and `make plots` adds matplotlib.
 
     make sim CORNER=typ     # AC, noise and THD benches at one corner (VDD= and TEMP= move it)
-    make test               # build, pytest, then signoff run on every configuration in signoff/
+    make test               # build, pytest, the rule script on the drawn cells, then signoff run on every configuration in signoff/
 
 `make wake CORNER=ff TEMP=85` runs the wake bench, `make mc SEED=1` a 30-sample mismatch draw,
 `make handcalc` the hand calculation beside the ddcc_v, ddcc_i and ac benches, and `make plots` the
@@ -82,6 +82,7 @@ datasheet plots from the last whole run.
 
 | target | runs |
 |---|---|
+| `make rules` | layout/rules.py on the drawn ddcc and core (LU.b and the wide-line spacing) |
 | `make model-check CORNER=typ` | the model bench at one corner: fits model/zapkhn.va to the extracted ddcc and compares its LP cutoff and wake with the extracted core |
 | `make seqbench` | the sequencer's self-checking bench against the model (Icarus in d_cosim) and its reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow at 50 MHz, slow and fast corners, 5 % derate |
@@ -95,17 +96,20 @@ doc/design_notes.md the design failures met.
 
 `make layout` draws ddcc and the core into build/layout/ with KLayout and the kit's PCells, and their
 pictures into doc/. layout/core.py takes every device and size from spice/ddcc.sp, spice/bias.sp and
-spice/core.sp, so it must be run again after any change to them. `make drc`, `make lvs` and `make pex`
-judge the GDS through signoff/zapkhn_core.toml, where bias and lshift stay schematic. The kit's deck
-only passes or fails LU.b and the wide-line spacing rules, so `make drc` then runs layout/rules.py on
-the core, which measures them.
+spice/core.sp, so make draws both cells again whenever the script or a netlist in spice/ is newer than
+the GDS. Every target that simulates a drawn cell (sim, wake, mc, handcalc, model-check, sweep-thd,
+duty-cycle, signoff, drc, lvs and pex) draws the layout first when it is missing or out of date, at
+most once in a make run. `make drc`, `make lvs` and `make pex` judge the GDS through signoff/zapkhn_core.toml,
+where bias stays schematic. The kit's deck only passes or fails LU.b and the wide-line spacing rules,
+so `make rules` measures them with layout/rules.py on build/layout/ddcc.gds and build/layout/core.gds.
+`make test` and `make drc` run it, and it fails on a violation and on a missing or unreadable file.
 
 | figure | value | source |
 |---|---|---|
 | ddcc size | 91.6 x 103.2 um, 9,453 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
 | core size | 512.0 x 120.9 um, 61,907 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
-| farthest N+ outside a well from a substrate tie | 17.4 um (LU.b: at most 20) | layout, `make drc` |
-| smallest space beside a wide line | 0.6 um, no violation | layout, `make drc` |
+| farthest N+ outside a well from a substrate tie | 17.4 um in ddcc and in the core (LU.b: at most 20) | drawn layout, `make rules` |
+| smallest space beside a wide line | 0.6 um in ddcc and in the core, no violation | drawn layout, `make rules` |
 
 Each DDCC has its four input devices in a common-centroid quad between dummies and its X and Z output
 devices interdigitated. R1 and R2 are interleaved 2 um rppd units between dummies, and the series leads
@@ -114,8 +118,16 @@ size the script chooses so that both areas come within 0.6 % of the schematic's,
 LVS allows. With the present schematic they are 12 and 36 units of 12.86 um square, 0.21 % over and
 0.36 % under.
 
-The whole run of signoff/zapkhn_core.toml simulates the ac bench on the extracted core, with the level
-shifters from their schematics, and gives the LP cutoffs of the table above. Because the level shifters
-are not drawn, signoff holds that row to the schematic (item lp_cutoff/schematic in signoff/pending).
+The ac bench of signoff/zapkhn_core.toml (benches/ac_core.sp) holds the core alone, with its control
+pins tied to their ON levels through 1 kohm, and LP, BP and HP each drive the IN pin of a second section
+built from a core with its own supply, ties and IBIAS. Nothing schematic is simulated, so signoff judges
+the lp_cutoff row on the extracted core. A whole run of that configuration (`signoff run
+signoff/zapkhn_core.toml`, verdict SIGNOFF OPEN) passed DRC, LVS and extraction, caught the planted layout fault, and
+gave the cutoffs below, within 0.01 MHz of the whole circuit in the Results table. The misses stay open
+in signoff/pending.
+
+| figure | typ | ss | ff | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| LP -3 dB frequency (MHz), limit 8.0 to 14.5 | 9.55 | 7.57 (missed) | 12.75 | 13.35 | 7.42 (missed) | extracted core, `signoff run signoff/zapkhn_core.toml` |
 
 ![core layout](doc/layout_core.png)
