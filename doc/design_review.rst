@@ -163,7 +163,10 @@ plainly where that test is not built yet.
        target that simulates a drawn cell depends on them, so the layout is drawn at most once in a
        make run and only when it is missing or out of date. layout/core.py now exits with status 1
        when it stops with a message, which KLayout had reported as success.
-     - The README's commands on a fresh clone: ``make sim CORNER=typ`` and ``make wake CORNER=typ``.
+     - The README's commands, run once on fresh clones outside CI. ``make sim CORNER=typ`` drew the
+       layout and ran ac, noise and thd, then ended with status 1 on the rows that the typical
+       corner misses. ``make wake CORNER=typ`` drew it and passed. ``make mc SEED=1`` drew it and
+       stopped on one sample whose operating point failed (design notes).
    * - S13
      - layout/rules.py measured LU.b and the wide-line spacing only in ``make drc``, which
        ``make test`` does not run, so a substrate tie moved 25 um away in the core script would land.

@@ -76,7 +76,8 @@ go into build/venv, which `make` creates, and `make plots` adds matplotlib.
     make sim CORNER=typ     # AC, noise and THD benches at one corner (VDD= and TEMP= move it)
     make test               # build, pytest, the rule script on the drawn cells, then signoff run on every configuration in signoff/
 
-`make wake CORNER=ff TEMP=85` runs the wake bench, `make mc SEED=1` a 30-sample mismatch draw,
+`signoff sim` ends with status 1 when a row that it runs is missed, so `make sim` stops with an error
+while such a row is open. `make wake CORNER=ff TEMP=85` runs the wake bench, `make mc SEED=1` a 30-sample mismatch draw,
 `make handcalc` the hand calculation beside the ddcc_v, ddcc_i and ac benches, and `make plots` the
 datasheet plots from the last whole run.
 
@@ -100,7 +101,7 @@ spice/core.sp, so make draws both cells again whenever the script or a netlist i
 the GDS. Every target that simulates a drawn cell (sim, wake, mc, handcalc, model-check, sweep-thd,
 duty-cycle, signoff, drc, lvs and pex) draws the layout first when it is missing or out of date, at
 most once in a make run. `make drc`, `make lvs` and `make pex` judge the GDS through signoff/zapkhn_core.toml,
-where bias stays schematic. The kit's deck only passes or fails LU.b and the wide-line spacing rules,
+where bias has no layout of its own. The kit's deck only passes or fails LU.b and the wide-line spacing rules,
 so `make rules` measures them with layout/rules.py on build/layout/ddcc.gds and build/layout/core.gds.
 `make test` and `make drc` run it, and it fails on a violation and on a missing or unreadable file.
 

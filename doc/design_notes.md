@@ -322,3 +322,10 @@ cannot draw. Under `klayout -zz -r` (KLayout 0.30.8) such an exit ends with stat
 nothing, as a two-line script showed, so make would have gone on with the old GDS or with none. The
 script now prints the message and exits with status 1, and make deletes any GDS that a failed draw
 wrote (.DELETE_ON_ERROR).
+
+## Operating point of a mismatch draw
+
+`make mc SEED=1` on a fresh clone of commit fbe7948 (extracted core, typ) gave no offset figure,
+because sample 10021 of the 30 failed its operating point. gmin and source stepping failed, and the
+transient fallback stopped with 'timestep too small' at node vmid, with every supply branch current
+NaN. The other 29 samples ran. The cause is not traced.
