@@ -64,9 +64,9 @@ drc: layout
 	signoff run signoff/zapkhn_core.toml --only drc
 	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/rules.py build/layout/core.gds
 
-# model fitted to the extracted ddcc and compared with the core at one corner
+# model fitted to the extracted ddcc at one corner, its LP cutoff against the core and its wake
 model-check: all layout
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model model_wake --corner $(CORNER)
 
 # the sequencer's self-checking bench against the model and its reset test, into build/seqbench
 seqbench:

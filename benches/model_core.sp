@@ -25,7 +25,6 @@ xhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd_load 0 avdd_load 0 0 avdd_lo
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 50 1k 200meg
 let lp = v(lp) / v(in)
 wrdata model_core.txt lp

@@ -1,4 +1,4 @@
-zapkhn ddcc terms for the model: beta, alpha, input and output admittances, DC transfer
+zapkhn ddcc terms for the model: beta, alpha, input and output admittances
 
 vavdd avdd 0 {vdd}
 vmid_source vmid_source 0 1.65
@@ -30,7 +30,6 @@ ix 0 hp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
 
 * each Y input in turn, both currents taken as leaving their terminal
 alter @vy1[acmag] = 1
@@ -64,17 +63,6 @@ alter @vz[acmag] = 1
 ac dec 40 100k 1g
 let yz = -i(vz)
 wrdata model_z.txt yz
-
-* large-signal shape of each Y input
-dc vy1 1.3 2.0 5m
-let x = v(hp) - 1.65
-wrdata model_dc_y1.txt x
-dc vy3 1.3 2.0 5m
-let x = v(hp) - 1.65
-wrdata model_dc_y3.txt x
-dc vy2 1.3 2.0 5m
-let x = v(hp) - 1.65
-wrdata model_dc_y2.txt x
 .endc
 
 .end

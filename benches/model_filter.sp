@@ -29,7 +29,6 @@ nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd dvdd 0 enable boost hold hp_
 pre_osdi zapkhn.osdi
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 50 1k 200meg
 let lp = v(lp) / v(in)
 wrdata model_filter.txt lp

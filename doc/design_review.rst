@@ -96,8 +96,8 @@ plainly where that test is not built yet.
      - The model gets smooth clamp conductances from BP and LP to VMID, released after the
        sequencer's delay by a continuous EN-driven state, and one off/on transient is compared with
        the transistors.
-     - model/zapkhn.va carries both, and the wake step of the model bench runs the same wake as
-       the transistors at every corner; one off/on transient of each is compared in
+     - model/zapkhn.va carries both, and the model_wake bench runs the same wake as the
+       transistors at every corner; one off/on transient of each is compared in
        doc/records/model.md.
    * - S2
      - The follower lag exceeds the alpha lead: at typ beta lags 6.4 deg at f0 against a 2.7 deg

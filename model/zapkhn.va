@@ -14,7 +14,7 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   electrical x2, c1t, c2t;
   electrical on_shift, hold_shift, enabled, ramp;
 
-  // defaults are the model bench's fit at typ; the bench gives every corner its own
+  // defaults are the model_wake bench's fit at typ; the model benches fit every corner anew
 
   // conveyor terms, fitted from the ddcc benches
   parameter real beta1 = 1.001;
@@ -26,6 +26,11 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   parameter real tbeta3 = -2.271e-10;
   parameter real vshape = 1.738 from (0:inf);
   parameter real even = 0.02622;
+  // the follower balances its pairs, G1 (VY1 - VY2) = G2 (VX - VY3), and each G follows its pair's
+  // common mode; with VX near VY1 - VY2 + VY3 the two common modes differ by u = VY2 - VY3, and
+  // G1/G2 = 1 + kcm u + kcm3 u^3
+  parameter real kcm = 0.02059;
+  parameter real kcm3 = 1.104;
   parameter real alpha0 = 0.9914;
   parameter real rx = 74.51 from (0:inf);
   parameter real lx = 5.695e-06 from (0:inf);
@@ -80,6 +85,15 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
     end
   endfunction
 
+  analog function real pairs;
+    input y1, y2, y3, k1, k3;
+    real y1, y2, y3, k1, k3, u;
+    begin
+      u = y2 - y3;
+      pairs = (y1 - y2) * (k1 * u + k3 * u * u * u);
+    end
+  endfunction
+
   analog function real smooth;
     input v, vs;
     real v, vs;
@@ -125,8 +139,8 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
 
     // U1: HP = IN - BP + LP, C1 integrates its X current
     // the X current is a state, L_X dI/dt = en (E - VX) - R I, and an open R in power-down
-    e1 = beta1 * V(y11) - beta2 * V(y12) + beta3 * V(y13);
-    e2 = -beta2 * V(y22);
+    e1 = beta1 * V(y11) - beta2 * V(y12) + beta3 * V(y13) + pairs(V(y11), V(y12), V(y13), kcm, kcm3);
+    e2 = -beta2 * V(y22) + pairs(0, V(y22), 0, kcm, kcm3);
     rseries = en * rx + (1 - en) * roff;
     I(ix1) <+ lx * ddt(V(ix1)) + rseries * V(ix1) - en * (e1 - V(hp, vmid));
     I(ix2) <+ lx * ddt(V(ix2)) + rseries * V(ix2) - en * (e2 - V(x2, vmid));

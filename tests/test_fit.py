@@ -114,3 +114,76 @@ def test_dc_sweep_too_narrow():
     level = np.linspace(-0.1, 0.1, 41)
     with pytest.raises(ValueError, match="cover"):
         fit.dc_shape(level, level)
+
+
+# common-mode terms from Y1 with Y3 in antiphase
+
+VSHAPE = 1.7
+EVEN = 0.03
+BETA1 = 1.0014
+BETA3 = 1.0012
+GAIN = 0.975
+
+
+def antiphase_sweep(kcm, kcm3, vshape=VSHAPE, even=EVEN, offset=0.0025, y3_sign=-1):
+    level = np.linspace(-0.35, 0.35, 141)
+    y1 = fit.shape(level, vshape, even)
+    y3 = fit.shape(y3_sign * level, vshape, even)
+    source = BETA1 * y1 + BETA3 * y3 + fit.pairs(y1, 0.0, y3, kcm, kcm3)
+    return level, GAIN / BETA1 * source + offset
+
+
+def test_common_mode_known_terms():
+    level, x = antiphase_sweep(0.0206, 1.10)
+    kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
+    assert kcm == pytest.approx(0.0206, rel=1e-6)
+    assert kcm3 == pytest.approx(1.10, rel=1e-6)
+
+
+def test_common_mode_known_polynomial():
+    # with a linear shape the antiphase source is (BETA1 - BETA3) v + kcm v^2 + kcm3 v^4
+    level = np.linspace(-0.3, 0.3, 121)
+    source = (BETA1 - BETA3) * level + 0.08 * level**2 + 0.9 * level**4
+    kcm, kcm3 = fit.common_mode_terms(level, GAIN / BETA1 * source, GAIN, BETA1, BETA3, 1e6, 0.0)
+    assert kcm == pytest.approx(0.08, rel=1e-6)
+    assert kcm3 == pytest.approx(0.9, rel=1e-6)
+
+
+def test_common_mode_negative_terms():
+    level, x = antiphase_sweep(-0.05, -0.4)
+    kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
+    assert kcm == pytest.approx(-0.05, rel=1e-6)
+    assert kcm3 == pytest.approx(-0.4, rel=1e-6)
+
+
+def test_common_mode_without_pair_terms():
+    level, x = antiphase_sweep(0.0, 0.0)
+    kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
+    assert kcm == pytest.approx(0.0, abs=1e-9)
+    assert kcm3 == pytest.approx(0.0, abs=1e-7)
+
+
+def test_common_mode_y3_in_phase():
+    level, x = antiphase_sweep(0.0206, 1.10, y3_sign=1)
+    with pytest.raises(ValueError, match="antiphase"):
+        fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "narrow", "falling", "gain"])
+def test_common_mode_garbled_sweep(garble):
+    level, x = antiphase_sweep(0.0206, 1.10)
+    gain = GAIN
+    if garble == "nan":
+        x = x.copy()
+        x[70] = np.nan
+    elif garble == "shape":
+        x = x[:-1]
+    elif garble == "narrow":
+        keep = np.abs(level) <= 0.1
+        level, x = level[keep], x[keep]
+    elif garble == "falling":
+        level, x = level[::-1], x[::-1]
+    else:
+        gain = -GAIN
+    with pytest.raises(ValueError):
+        fit.common_mode_terms(level, x, gain, BETA1, BETA3, VSHAPE, EVEN)

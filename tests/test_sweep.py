@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from zapkhn import sweep
+from zapkhn import fit, sweep
 
 CARD = (".model zapkhn_fit zapkhn_va (alpha0=0.991426 beta1=1.00143 beta3=1.00137 even=0.0262217 "
-        "vshape=1.7378)")
+        "kcm=0.0205885 kcm3=1.10361 vshape=1.7378)")
 
 
 def write_record(path, time, columns):
@@ -119,9 +119,23 @@ def test_curve_harmonic_beyond_the_sweep():
 
 def test_model_square_term_is_twice_even():
     level = np.linspace(-0.2, 0.2, 81)
-    curve = sweep.shape(level, 1.7378, 0.0262217) + sweep.shape(-level, 1.7378, 0.0262217)
+    curve = fit.shape(level, 1.7378, 0.0262217) + fit.shape(-level, 1.7378, 0.0262217)
     _, square = sweep.quadratic(level, curve)
     assert square == pytest.approx(2 * 0.0262217, rel=0.02)
+
+
+def test_antiphase_square_terms(tmp_path):
+    level = np.linspace(-0.35, 0.35, 141)
+    lines = ["v-sweep x"] + [f"{v + 1.65:.8e} {0.97 * v + 0.0025:.8e}" for v in level]
+    (tmp_path / "model_dc_y1.txt").write_text("\n".join(lines) + "\n")
+    lines = ["v-sweep x"] + [f"{v + 1.65:.8e} {0.97 * 0.11 * v**2 + 0.0025:.8e}" for v in level]
+    (tmp_path / "model_antiphase.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "model_params.sp").write_text(CARD + "\n")
+    check = sweep.antiphase(sweep.Fit("typ", tmp_path, None))
+    assert check["transistors"]["square"] == pytest.approx(0.11, rel=1e-6)
+    # twice even from the shapes, kcm, and kcm3 v^4 projected on v^2 over +-0.2 V
+    expected = 2 * 0.0262217 + 0.0205885 + 6 / 7 * 1.10361 * 0.2**2
+    assert check["model"]["square"] == pytest.approx(expected, rel=0.01)
 
 
 def test_spoken_list():

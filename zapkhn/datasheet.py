@@ -16,7 +16,7 @@ from zapkhn.plots import netlist
 CORNERS = ["typ", "ss", "ff", "ss_hot", "ff_cold"]
 
 # command benches whose figures come from the model or from the routed sequencer
-SOURCES = {"model": "model", "seqbench": "model", "flow": "extracted"}
+SOURCES = {"model": "model", "model_wake": "model", "seqbench": "model", "flow": "extracted"}
 
 
 def rows_of(config):

@@ -128,3 +128,42 @@ def dc_shape(level, x, span=0.3):
     if gain <= 0:
         raise ValueError(f"dc: gain {gain:.3g} is not positive, the input sign is swapped")
     return float(vshape), float(quadratic / gain), float(gain)
+
+
+def pairs(y1, y2, y3, kcm, kcm3):
+    """X error from the two input pairs' transconductance ratio, 1 + kcm u + kcm3 u^3 with u = y2 - y3."""
+    u = np.asarray(y2) - np.asarray(y3)
+    return (np.asarray(y1) - np.asarray(y2)) * (kcm * u + kcm3 * u ** 3)
+
+
+def common_mode_terms(level, x, gain, beta1, beta3, vshape, even, span=0.2):
+    """kcm and kcm3 from X against Y1 with Y3 in antiphase about mid-rail.
+
+    gain is the Y1 gain of the dc_shape fit, so x * beta1 / gain is the source voltage behind R_X.
+    The shape of each input is taken out first, and what remains is fitted to pairs().
+    """
+    level = np.asarray(level, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if level.shape != x.shape or level.ndim != 1:
+        raise ValueError("antiphase: level and output differ in shape")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(x))):
+        raise ValueError("antiphase: the sweep holds a value that is not finite")
+    if np.any(np.diff(level) <= 0):
+        raise ValueError("antiphase: the level does not rise")
+    inside = np.abs(level) <= span + 1e-9
+    if inside.sum() < 8 or level.min() > -0.9 * span or level.max() < 0.9 * span:
+        raise ValueError(f"antiphase: the sweep does not cover +-{span:g} V")
+    if not gain > 0:
+        raise ValueError(f"antiphase: Y1 gain {gain:.3g} is not positive")
+    level = level[inside]
+    source = (x[inside] - np.interp(0.0, level, x[inside])) * beta1 / gain
+
+    # Y1 and Y3 cancel in antiphase, and their slopes add up if Y3 moved with Y1
+    slope = np.polyfit(level, source, 3)[2]
+    if abs(slope) > 0.2:
+        raise ValueError(f"antiphase: X moves {slope:.3g} times Y1, so Y3 did not swing in antiphase")
+
+    y1, y3 = shape(level, vshape, even), shape(-level, vshape, even)
+    basis = np.column_stack([pairs(y1, 0.0, y3, 1.0, 0.0), pairs(y1, 0.0, y3, 0.0, 1.0)])
+    (kcm, kcm3), *_ = np.linalg.lstsq(basis, source - beta1 * y1 - beta3 * y3, rcond=None)
+    return float(kcm), float(kcm3)

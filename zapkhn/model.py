@@ -1,7 +1,8 @@
-"""Model bench: fit the Verilog-A model to the DDCC at one corner and compare its LP cutoff with the core's.
+"""Model benches: fit the Verilog-A model to the DDCC at one corner, then compare it with the transistors.
 
-Runs in the sign-off's folder for the corner, with its header and cell netlist, and prints
-name = value lines.
+cutoff fits the small-signal terms and compares the LP cutoff with the core's. wake fits the
+large-signal shape as well and repeats the wake bench on the model. Each runs in the sign-off's
+folder for the corner, with its header and cell netlist, and prints name = value lines.
 """
 
 import argparse
@@ -20,6 +21,7 @@ BENCHES = ROOT / "benches"
 
 # the HP load gate and the wire that the ddcc bench puts on X, counted in the fitted C_X
 BENCH_WIRE_F = 20e-15
+VMID = 1.65
 
 PASSIVE = re.compile(r"^\s*x\S+\s.*\b(rppd|cap_cmim)\b", re.IGNORECASE)
 CLAMP = re.compile(r"^\s*x\S+\s.*\bHOLD[HL]\b.*\bsg13_hv_[np]mos\b", re.IGNORECASE)
@@ -181,10 +183,17 @@ def conveyor(folder):
     terms["cx"] = c_all - terms["cy1"] - BENCH_WIRE_F
     if terms["cx"] < 0:
         raise BenchError(f"model_ddcc: C_X {c_all:.3g} F is smaller than its load gate and wire")
-
-    level, dc = wrdata.read(folder / "model_dc_y1.txt", "v-sweep", ["x"])
-    terms["vshape"], terms["even"], _ = fit.dc_shape(level - 1.65, dc["x"])
     return terms, c_all
+
+
+def large_signal(folder, terms):
+    """Shape of each input from Y1 alone, and the input pairs' common-mode terms from Y1 with Y3 in antiphase."""
+    level, alone = wrdata.read(folder / "model_dc_y1.txt", "v-sweep", ["x"])
+    vshape, even, gain = fit.dc_shape(level - VMID, alone["x"])
+    level, antiphase = wrdata.read(folder / "model_antiphase.txt", "v-sweep", ["x"])
+    kcm, kcm3 = fit.common_mode_terms(level - VMID, antiphase["x"], gain, terms["beta1"], terms["beta3"],
+                                      vshape, even)
+    return {"vshape": vshape, "even": even, "kcm": kcm, "kcm3": kcm3}
 
 
 def lp_cutoff(folder, name):
@@ -198,8 +207,95 @@ def model_line(terms):
     return f".model zapkhn_fit zapkhn_va ({values})"
 
 
+def fitted(folder, header, netlist, shape):
+    """Fit the model at the corner, with its large-signal shape if shape is set, and write its card."""
+    for tool in ("ngspice", "openvaf"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not on PATH")
+    spiceinit(folder)
+
+    # the model is compiled here, so a changed source is always the one simulated
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "zapkhn.va"), "-o", str(folder / "zapkhn.osdi")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("openvaf failed:\n" + result.stdout + result.stderr)
+
+    deck(folder, "model_passives", passives_body((ROOT / "spice" / "core.sp").read_text()), header, netlist)
+    deck(folder, "model_ddcc", (BENCHES / "model_ddcc.sp").read_text(), header, netlist)
+    network = passives(folder)
+    terms, c_all = conveyor(folder)
+    if shape:
+        deck(folder, "model_dc", (BENCHES / "model_dc.sp").read_text(), header, netlist)
+        ngspice(folder, "model_dc")
+        terms.update(large_signal(folder, terms))
+    wires = wiring(Path(netlist).read_text())
+    terms.update({name: network[name] for name in ("r1", "r2", "rc1", "rc2", "c1", "c2")})
+    terms["cwbp"] = wires["BP"] + network["chold_bp"]
+    terms["cwlp"] = wires["LP"] + network["chold_lp"]
+    terms["cwhp"] = wires["HP"]
+    terms["cwx2"] = wires["X2"]
+    (folder / "model_params.sp").write_text(model_line(terms) + "\n")
+    return terms, c_all
+
+
+def with_card(name, terms):
+    lines = (BENCHES / f"{name}.sp").read_text().splitlines()
+    lines.insert(1, "\n" + model_line(terms))
+    return "\n".join(lines)
+
+
+def cutoff(folder, header, netlist):
+    # an AC run does not read the large-signal shape, so the fit leaves it out
+    terms, c_all = fitted(folder, header, netlist, shape=False)
+    deck(folder, "model_core", (BENCHES / "model_core.sp").read_text(), header, netlist)
+    deck(folder, "model_filter", with_card("model_filter", terms), header, netlist)
+    transistors = lp_cutoff(folder, "model_core")
+    model_f3db = lp_cutoff(folder, "model_filter")
+
+    figures = {"lp_f3db_error_pct": f"{100 * (model_f3db / transistors - 1):.4g}",
+               "lp_f3db_model_mhz": f"{model_f3db / 1e6:.5g}",
+               "lp_f3db_core_mhz": f"{transistors / 1e6:.5g}",
+               "cx_all_ff": f"{c_all * 1e15:.4g}"}
+    for name in ("cwbp", "cwlp", "cwhp", "cwx2"):
+        figures[f"{name}_ff"] = f"{terms[name] * 1e15:.4g}"
+    for name in ("beta1", "beta2", "beta3", "alpha0"):
+        figures[name] = f"{terms[name]:.5g}"
+    for index in (1, 2, 3):
+        figures[f"tbeta{index}_ps"] = f"{terms[f'tbeta{index}'] * 1e12:.4g}"
+    figures["rx_ohm"] = f"{terms['rx']:.4g}"
+    figures["lx_uh"] = f"{terms['lx'] * 1e6:.4g}"
+    return figures
+
+
+def wake(folder, header, netlist):
+    """The wake bench on the model, sequencer in d_cosim, with the whole fit at the corner."""
+    terms, _ = fitted(folder, header, netlist, shape=True)
+    program = ROOT / "build" / "rtl" / "zapkhn_seq.vvp"
+    if not program.is_file():
+        raise BenchError(f"{program} is missing, run make first")
+    link = folder / "zapkhn_seq.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(program)
+    deck(folder, "model_wake", with_card("model_wake", terms), header, netlist)
+    log = ngspice(folder, "model_wake")
+    if "Unable to open input file" in log or "co-simulator" in log:
+        raise BenchError("d_cosim did not start the sequencer, see model_wake.log")
+    time, v = wrdata.read(folder / "model_wake.txt", "time", ["en", "ready", "lp"])
+
+    figures = {name: f"{value:.4g}" for name, value in measure.wake(time, v["en"], v["ready"], v["lp"]).items()}
+    figures["vshape"] = f"{terms['vshape']:.4g}"
+    for name in ("even", "kcm", "kcm3"):
+        figures[name] = f"{terms[name]:.4g}"
+    return figures
+
+
+RUNS = {"cutoff": cutoff, "wake": wake}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(RUNS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     try:
@@ -207,72 +303,12 @@ def main(argv=None):
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not (args.folder and header and netlist):
             raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        folder = Path(args.folder)
-        for tool in ("ngspice", "openvaf"):
-            if not shutil.which(tool):
-                raise BenchError(f"{tool} is not on PATH")
-        spiceinit(folder)
-
-        # the model is compiled here, so a changed source is always the one simulated
-        result = subprocess.run(["openvaf", str(ROOT / "model" / "zapkhn.va"), "-o", str(folder / "zapkhn.osdi")],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError("openvaf failed:\n" + result.stdout + result.stderr)
-
-        deck(folder, "model_passives", passives_body((ROOT / "spice" / "core.sp").read_text()), header, netlist)
-        deck(folder, "model_ddcc", (BENCHES / "model_ddcc.sp").read_text(), header, netlist)
-        deck(folder, "model_core", (BENCHES / "model_core.sp").read_text(), header, netlist)
-
-        network = passives(folder)
-        terms, c_all = conveyor(folder)
-        wires = wiring(Path(netlist).read_text())
-        terms.update({name: network[name] for name in ("r1", "r2", "rc1", "rc2", "c1", "c2")})
-        terms["cwbp"] = wires["BP"] + network["chold_bp"]
-        terms["cwlp"] = wires["LP"] + network["chold_lp"]
-        terms["cwhp"] = wires["HP"]
-        terms["cwx2"] = wires["X2"]
-        model = (BENCHES / "model_filter.sp").read_text().splitlines()
-        model.insert(1, "\n" + model_line(terms))
-        deck(folder, "model_filter", "\n".join(model), header, netlist)
-        (folder / "model_params.sp").write_text(model_line(terms) + "\n")
-
-        transistors = lp_cutoff(folder, "model_core")
-        model_f3db = lp_cutoff(folder, "model_filter")
-
-        # the same wake as the transistors' wake bench, sequencer in d_cosim
-        program = ROOT / "build" / "rtl" / "zapkhn_seq.vvp"
-        if not program.is_file():
-            raise BenchError(f"{program} is missing, run make first")
-        link = folder / "zapkhn_seq.vvp"
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(program)
-        wake = (BENCHES / "model_wake.sp").read_text().splitlines()
-        wake.insert(1, "\n" + model_line(terms))
-        deck(folder, "model_wake", "\n".join(wake), header, netlist)
-        log = ngspice(folder, "model_wake")
-        if "Unable to open input file" in log or "co-simulator" in log:
-            raise BenchError("d_cosim did not start the sequencer, see model_wake.log")
-        time, v = wrdata.read(folder / "model_wake.txt", "time", ["en", "ready", "lp"])
-        wake_figures = measure.wake(time, v["en"], v["ready"], v["lp"])
+        figures = RUNS[args.bench](Path(args.folder), header, netlist)
     except (BenchError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"model {args.bench}: {error}", file=sys.stderr)
         return 1
-
-    print(f"lp_f3db_error_pct = {100 * (model_f3db / transistors - 1):.4g}")
-    print(f"lp_f3db_model_mhz = {model_f3db / 1e6:.5g}")
-    print(f"lp_f3db_core_mhz = {transistors / 1e6:.5g}")
-    for name, value in wake_figures.items():
-        print(f"wake_{name} = {value:.4g}")
-    print(f"cx_all_ff = {c_all * 1e15:.4g}")
-    for name in ("cwbp", "cwlp", "cwhp", "cwx2"):
-        print(f"{name}_ff = {terms[name] * 1e15:.4g}")
-    for name in ("beta1", "beta2", "beta3", "alpha0"):
-        print(f"{name} = {terms[name]:.5g}")
-    for index in (1, 2, 3):
-        print(f"tbeta{index}_ps = {terms[f'tbeta{index}'] * 1e12:.4g}")
-    print(f"rx_ohm = {terms['rx']:.4g}")
-    print(f"lx_uh = {terms['lx'] * 1e6:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zapkhn import measure, wrdata
+from zapkhn import fit as fitting, measure, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -28,6 +28,7 @@ LIMIT_DBC = -40.0
 STEP = 1e-9
 WINDOW = 2e-6
 SPAN = 0.2
+VMID = 1.65
 
 MODEL_PARAM = ".param vpp=0.4 freq=1meg periods=2"
 THD_SOURCE = "vin in_source 0 dc 1.65 sin(1.65 0.2 1meg)"
@@ -150,15 +151,16 @@ def read_card(path):
             raise SweepError(f"{path}: unreadable term '{item}'") from None
         if not equals or not math.isfinite(values[name]):
             raise SweepError(f"{path}: unreadable term '{item}'")
-    for name in ("vshape", "even", "beta1", "beta3"):
+    for name in ("vshape", "even", "kcm", "kcm3", "beta1", "beta3"):
         if name not in values:
             raise SweepError(f"{path}: no {name}")
     return text, values
 
 
 def fit_corner(corner, work):
-    run, spiceinit = signoff_sim("model", corner, work / f"model_{corner}",
-                                 ["model_params.sp", "zapkhn.osdi", "header.spice", "cells.spice"])
+    run, spiceinit = signoff_sim("model_wake", corner, work / f"model_{corner}",
+                                 ["model_params.sp", "zapkhn.osdi", "header.spice", "cells.spice",
+                                  "model_dc_y1.txt", "model_antiphase.txt"])
     return Fit(corner, run, spiceinit)
 
 
@@ -234,34 +236,28 @@ def quadratic(level, x, span=SPAN):
     return float(linear), float(square)
 
 
-def antiphase(fit, folder):
-    """X of U1 against Y1 with Y3 in antiphase, on the extracted ddcc and on the model, each over its Y1 gain."""
-    prepare(folder, fit.spiceinit)
-    includes = [fit.run / "header.spice", fit.run / "cells.spice"]
-    text = with_includes((BENCHES / "ddcc_antiphase.sp").read_text(), includes)
-    (folder / "run.sp").write_text(text)
-    ngspice(folder)
-    level, found = wrdata.read(folder / "ddcc_antiphase.txt", "v-sweep", ["x"])
-    level = level - 1.65
-    _, square = quadratic(level, found["x"])
+def antiphase(fit):
+    """X of U1 against Y1 with Y3 in antiphase, on the extracted ddcc and on the model, each over its Y1 gain.
+
+    The transistor sweeps are those that the model bench fitted the model to.
+    """
     level_y1, single = wrdata.read(fit.run / "model_dc_y1.txt", "v-sweep", ["x"])
-    gain, _ = quadratic(level_y1 - 1.65, single["x"])
+    gain, _ = quadratic(level_y1 - VMID, single["x"])
+    level, found = wrdata.read(fit.run / "model_antiphase.txt", "v-sweep", ["x"])
+    level = level - VMID
+    _, square = quadratic(level, found["x"])
 
     # the model's X source of U1 with the same inputs
     values = fit.values
-    g_pos = shape(level, values["vshape"], values["even"])
-    g_neg = shape(-level, values["vshape"], values["even"])
-    model_gain, _ = quadratic(level, values["beta1"] * g_pos)
-    model_curve = values["beta1"] * g_pos + values["beta3"] * g_neg
+    y1 = fitting.shape(level, values["vshape"], values["even"])
+    y3 = fitting.shape(-level, values["vshape"], values["even"])
+    model_gain, _ = quadratic(level, values["beta1"] * y1)
+    model_curve = (values["beta1"] * y1 + values["beta3"] * y3
+                   + fitting.pairs(y1, 0.0, y3, values["kcm"], values["kcm3"]))
     _, model_square = quadratic(level, model_curve)
     return {"level": level,
             "transistors": {"curve": found["x"] / gain, "square": square / gain},
             "model": {"curve": model_curve / model_gain, "square": model_square / model_gain}}
-
-
-def shape(level, vshape, even):
-    t = vshape * np.tanh(np.asarray(level, dtype=float) / vshape)
-    return t * (1 + even * t)
 
 
 def curve_harmonic(level, curve, amplitude, order=2, samples=4096):
@@ -449,9 +445,9 @@ def write_thd_record(path, command, state):
         "",
         "## Runs",
         "",
-        "The model's terms at each corner were fitted by the model bench "
-        f"(`signoff sim {CONFIG} model --corner CORNER -j 1 --out {state['work']}/model_CORNER`), which fits "
-        "them to the extracted ddcc and the kit's passives. The model deck, benches/model_thd.sp, feeds a sine "
+        "The model's terms at each corner were fitted by the model_wake bench "
+        f"(`signoff sim {CONFIG} model_wake --corner CORNER -j 1 --out {state['work']}/model_CORNER`), which fits "
+        "them, large-signal shape included, to the extracted ddcc and the kit's passives. The model deck, benches/model_thd.sp, feeds a sine "
         "around 1.65 V through 1 kohm, holds ENABLE high and BOOST and HOLD low through stdcell drivers on DVDD, "
         "and loads LP, BP and HP each with the IN pin of a model section. It runs with 1 ns steps, settles for "
         "1 us and then records a whole number of periods (at least two, and at least 2 us). THD counts "
@@ -524,22 +520,23 @@ def write_thd_record(path, command, state):
         "in dBc). At the other transistor points the model reads " + spoken_list(gaps) + ".",
         "",
         "Well below f0 the integrators hold HP near VMID, so U1 forces its Y1 and Y3 terms to cancel while IN "
-        "and LP swing in antiphase, and the even part of that sum sets the LP second harmonic. The model "
-        "gives each Y input its own shape with one even term, fitted to a DC sweep of Y1 alone, and adds them. "
-        "In the conveyor the Y1/Y2 and Y3/XS pairs then move their common modes in opposite directions, which "
-        "a sweep of one input never does. benches/ddcc_antiphase.sp sweeps Y1 and Y3 of the extracted ddcc in "
-        "antiphase at typ. Its X against Y1, over the gain of Y1 alone, is the error that LP must take on to "
-        "cancel it, so driving that curve with the input sine predicts the LP harmonics below f0. The model's "
-        "U1 terms give its own curve in the same way. Over +-0.2 V the square term of the curve is "
+        "and LP swing in antiphase, and the even part of that sum sets the LP second harmonic. In the conveyor "
+        "the Y1/Y2 and Y3/XS pairs then move their common modes in opposite directions, and the ratio of their "
+        "transconductances follows. The model carries each input's own shape, fitted to a DC sweep of Y1 "
+        "alone, and that ratio as kcm and kcm3, fitted over +-0.2 V to a DC sweep of Y1 with Y3 in antiphase "
+        "(benches/model_dc.sp on the extracted ddcc, in the model_wake bench). X of the antiphase sweep against Y1, "
+        "over the gain of Y1 alone, is the error that LP must take on to cancel it, so driving that curve with "
+        "the input sine predicts the LP harmonics below f0. The model's U1 terms give its own curve in the same "
+        "way. Over +-0.2 V the square term of the curve is "
         f"{check['transistors']['square']:.4f} per volt on transistors and {check['model']['square']:.4f} on "
-        "the model.",
+        "the model (typ, kcm "
+        f"{state['fit_typ']['kcm']:.4g} per volt, kcm3 {state['fit_typ']['kcm3']:.4g} per cubic volt).",
         "",
         "| input at 1 MHz (mVpp) | LP H2 predicted, transistors | LP H2 simulated, transistors "
         "| LP H2 predicted, model | LP H2 simulated, model |",
         "|---|---|---|---|---|",
     ]
     misses = []
-    widening = []
     for point in sorted([REFERENCE] + TRANSISTOR_POINTS, key=lambda point: point[1]):
         freq, vpp = point
         model = results.get(("typ", freq, vpp))
@@ -552,21 +549,13 @@ def write_thd_record(path, command, state):
             misses.append(abs(predicted - simulated))
             cells += [f"{predicted:.1f}", f"{simulated:.1f}"]
         lines.append(f"| {vpp * 1e3:.0f} | " + " | ".join(cells) + " |")
-        widening.append(model["lp"]["thd"] - transistors[point]["lp"]["thd"])
     lines += ["", "Harmonics are in dBc.", ""]
-    steeper = ""
-    if len(widening) > 1 and all(later < earlier for earlier, later in zip(widening, widening[1:])):
-        steeper = ("The transistors' curve steepens with amplitude and the model's does not, so the gap widens "
-                   "with amplitude. ")
     if max(misses) <= 2:
         lines += [
-            f"The DC curves predict every simulated second harmonic at 1 MHz within {max(misses):.1f} dB, so the "
-            "gap below f0 comes from the interaction of the two input pairs, which the model does not carry. "
-            + steeper + "Its likely source is the common-mode dependence of each pair's "
-            "transconductance (its 1 um tail and the body effect of its devices), which these runs do not "
-            "isolate. Fitting the model's shape to the antiphase sweep, or giving it a Y1-Y3 cross term, would "
-            "close the gap below f0. At 5 MHz BP and HP are no longer small against LP, so the DC curve does not "
-            "apply there, and the gap at that point was not traced.",
+            f"The DC curves predict every simulated second harmonic at 1 MHz within {max(misses):.1f} dB. "
+            "The fit spans the linear input range (+-0.2 V), and the transistors' curve beyond it is not fitted. "
+            "At 5 MHz BP and HP are no longer small against LP, so the DC curve does not apply there, and the "
+            "gap at that point was not traced.",
             "",
         ]
     else:
@@ -668,12 +657,11 @@ def thd(args, command):
                                                            work / "transistors" / label(freq, vpp), freq, vpp)
         times[f"transistors, {megahertz(freq)} MHz, {vpp * 1e3:.0f} mVpp"] = spent
 
-    started = clock.monotonic()
-    check = antiphase(fits["typ"], work / "antiphase")
-    times["antiphase ddcc sweep"] = clock.monotonic() - started
+    check = antiphase(fits["typ"])
 
     state = {"results": results, "reference": reference, "worst": worst, "transistors": transistors,
              "worst_transistors": worst_transistors, "antiphase": check, "times": times,
+             "fit_typ": fits["typ"].values,
              "netlist": netlist_kind(thd_run / "cells.spice"), "work": os.path.relpath(work, ROOT)}
     write_thd_record(args.record, command, state)
     plot_thd(args.plot, results, transistors, command, state["netlist"])

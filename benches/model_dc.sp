@@ -1,4 +1,4 @@
-zapkhn ddcc with Y1 and Y3 swung in antiphase about mid-rail, as IN and LP move in the filter
+zapkhn ddcc DC transfer for the model: Y1 alone, then Y1 with Y3 in antiphase as IN and LP move in the filter
 
 vavdd avdd 0 {vdd}
 vmid_source vmid_source 0 1.65
@@ -20,19 +20,23 @@ vavdd_load avdd_load 0 {vdd}
 iibias_load 0 ibias_load 20u
 xload hp lp_load bp_load hp_load vmid ibias_load avdd_load 0 avdd_load 0 0 avdd_load 0 avdd_load core
 
-* Y3 mirrors Y1 about 1.65 V, Y2 and Z held at mid-rail
+* Y3 follows Y1 about 1.65 V with the gain of ey3, Y2 and Z held at mid-rail
 vy1 in 0 dc 1.65
-vmirror mirror 0 3.3
-ey3 lp 0 mirror in 1
+vmid_y mid_y 0 1.65
+ey3 lp mid_y in mid_y 0
 vy2 bp 0 dc 1.65
 vz z 0 dc 1.65
 
 .control
-dc vy1 1.3 2.0 5m
-let x = v(hp) - 1.65
 set wr_singlescale
 set wr_vecnames
-wrdata ddcc_antiphase.txt x
+dc vy1 1.3 2.0 5m
+let x = v(hp) - 1.65
+wrdata model_dc_y1.txt x
+alter @ey3[gain] = -1
+dc vy1 1.3 2.0 5m
+let x = v(hp) - 1.65
+wrdata model_antiphase.txt x
 .endc
 
 .end

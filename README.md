@@ -82,7 +82,7 @@ datasheet plots from the last whole run.
 
 | target | runs |
 |---|---|
-| `make model-check CORNER=typ` | the model bench at one corner: fits model/zapkhn.va to the extracted ddcc and compares its LP cutoff and wake with the extracted core |
+| `make model-check CORNER=typ` | the model and model_wake benches at one corner: each fits model/zapkhn.va to the extracted ddcc, the first compares its LP cutoff with the extracted core and the second repeats the wake bench on it |
 | `make seqbench` | the sequencer's self-checking bench against the model (Icarus in d_cosim) and its reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow at 50 MHz, slow and fast corners, 5 % derate |
 | `make sweep-thd` | the THD sweep on the model at typ and its worst corner, with transistor points, into doc/records/sweep_thd.md |
