@@ -297,14 +297,37 @@ now stays in the model in power-down.
 
 ## Model THD reads low
 
-The THD sweep on the model (doc/records/sweep_thd.md) gave LP -45.7 dBc at typ, 1 MHz and 400 mVpp,
-where the thd bench on the extracted core gives -39.0 dBc. The model's even term is fitted to a DC
-sweep of Y1 alone, but in the filter IN and LP swing Y1 and Y3 in antiphase, so the common modes of
-the two input pairs move apart. benches/ddcc_antiphase.sp sweeps the extracted ddcc that way, and its
-square term (0.111/V against the model's 0.052/V) predicts the transistors' second harmonic at 1 MHz
-within 0.5 dB from 200 to 600 mVpp. It is not fixed: the model bench would have to fit its even term
-to the antiphase sweep. At 5 MHz the gap is 13.1 dB, where the transistors' third harmonic rises to
--50.9 dBc, and that is not traced.
+The first THD sweep on the model gave LP -45.7 dBc at typ, 1 MHz and 400 mVpp, where the thd bench on
+the extracted core gives -39.0 dBc. The model's only even term was each input's own shape, fitted to a
+DC sweep of Y1 alone. In the filter IN and LP swing Y1 and Y3 in antiphase, so the common modes of the
+two input pairs move apart, and the ratio of their transconductances moves with them. A sweep of the
+extracted ddcc that way has a square term of 0.111/V against the model's 0.052/V, and it predicts the
+transistors' second harmonic at 1 MHz within 0.5 dB from 200 to 600 mVpp.
+
+The model now writes that ratio as 1 + kcm u + kcm3 u^3 with u = VY2 - VY3, which adds
+(VY1 - VY2)(kcm u + kcm3 u^3) to each conveyor's X. The model_wake bench fits kcm and kcm3 at every
+corner, over +-0.2 V, to what the shapes of Y1 and Y3 leave of the antiphase sweep (benches/model_dc.sp).
+A square term alone, fitted over the same span, gave a curve whose second harmonic at 200 mVpp
+reads 1.8 dB above the transistors' curve, because theirs steepens with amplitude, so the cubic is kept. In the `make sweep-thd`
+run on commit 2383beb (doc/records/sweep_thd.md), the model gave -38.73 dBc against
+-39.04 dBc on the transistors at typ, 1 MHz and 400 mVpp, and -37.2 against -37.8 dBc at ff_cold.
+Beyond the fitted span the model reads low (2.5 dB at 600 mVpp), and at 5 MHz the gap is 6.7 dB, where
+BP and HP are no longer small against LP and the DC curve does not apply. That gap is not traced.
+
+The shape fitted to Y1 alone is a tanh, which cannot follow the Y1 curve where it steepens, so its even
+term ranges from -0.010/V (ss_hot) to 0.057/V (ff_cold) over the corners and kcm takes up the rest of
+the antiphase curve, down to -0.041/V at ff_cold. The antiphase curve of U1 is fitted whole at every
+corner, but a Y input that moves alone, such as BP in U2, carries that error.
+
+## Model bench run time
+
+The model bench took 81 s at typ and 410 s at ff_cold, and its planted fault reran it at every corner.
+ngspice computes a new operating point for each ac analysis, so the op line before the core's ac run
+repeated the gmin stepping of the core and its three load sections (20 s at typ). The model decks no longer run op. The wake and the large-signal fit moved into a bench of
+their own, model_wake, so the row model_cutoff and its fault now run the small-signal fit, the core and
+the model filter alone. With the same cutoffs, the model bench took 43 s at typ and 216 s at ff_cold,
+and model_wake 33 s and 40 s (`signoff sim signoff/zapkhn.toml BENCH --corner CORNER -j 1`, ddcc and
+core extracted, one run at a time).
 
 ## Duty-cycle transient
 

@@ -6,22 +6,25 @@ alpha0 times the whole X current, so the current into C_X reaches the integrator
 transistors. R_X and L_X against C_X give the follower its peaking and most of its lag at f0, so the
 same terms hold for U1, whose X also drives the HP load, and for U2, whose X does not.
 
-The model bench (`python3 -m zapkhn.model`, bench `model` of signoff/zapkhn.toml) fits these terms at
-each corner and compares the model with the extracted core. Its steps are:
+The model bench (`python3 -m zapkhn.model cutoff`, bench `model` of signoff/zapkhn.toml) fits these
+terms at each corner and compares the model with the extracted core. Its steps are:
 
 1. benches/model_passives.sp simulates the core's rppd and cap_cmim, and its open HOLD clamps, copied
    from spice/core.sp, at the corner.
-2. benches/model_ddcc.sp drives each Y input, X and Z of the extracted ddcc with U1's load and bias,
-   and sweeps Y1 at DC. zapkhn/fit.py takes alpha0 and the whole X capacitance from the lead of
-   alpha, R_X and L_X from the X impedance less that capacitance, and beta0 and a time constant for
-   each input from the beta transfer with the output impedance taken out. The Y and Z admittances
-   give C_Y, R_Z and C_Z, and the DC sweep the large-signal shape.
+2. benches/model_ddcc.sp drives each Y input, X and Z of the extracted ddcc with U1's load and bias.
+   zapkhn/fit.py takes alpha0 and the whole X capacitance from the lead of alpha, R_X and L_X from
+   the X impedance less that capacitance, and beta0 and a time constant for each input from the beta
+   transfer with the output impedance taken out. The Y and Z admittances give C_Y, R_Z and C_Z.
 3. The wiring of BP, LP, HP and U2's X comes from the extracted core's capacitors, less those that
    the extracted ddcc already carries on its own pins.
 4. benches/model_core.sp (extracted core) and benches/model_filter.sp (model) give the LP cutoff with
    IN through 1 kohm and LP, BP and HP each driving a second section, and the bench prints
    model.lp_f3db_error_pct.
-5. benches/model_wake.sp repeats the wake bench on the model, sequencer in d_cosim.
+
+An AC run does not read the large-signal shape, so the model bench leaves it out. The model_wake bench
+(`python3 -m zapkhn.model wake`) repeats steps 1 to 3, fits the shape from benches/model_dc.sp, and
+runs benches/model_wake.sp, the wake bench on the model with the sequencer in d_cosim. Its card
+(model_params.sp in its run folder) is the one that `make sweep-thd` and `make duty-cycle` use.
 
 ## LP cutoff
 
@@ -51,12 +54,43 @@ beta0 is the source's gain before R_X, so it reads about 1.0 where the ddcc_v be
 reads 0.973. The negative time constants are a small lead left once R_X and L_X are taken out.
 The extra wiring was 60 fF on BP and on LP (open clamps included), 40 fF on HP and 25 fF on U2's X.
 
+## Large-signal shape
+
+The follower balances its two input pairs, G1 (VY1 - VY2) = G2 (VX - VY3), and each pair's
+transconductance follows its own common mode. With VX near VY1 - VY2 + VY3 the common modes of the
+two pairs differ by VY2 - VY3, and the model writes the ratio G1/G2 as 1 + kcm u + kcm3 u^3 with
+u = VY2 - VY3, which adds (VY1 - VY2)(kcm u + kcm3 u^3) to VX. To first order the term is the same
+whichever Y input shares a pair with the X sense. It vanishes when Y1 or Y3 moves alone and is largest
+when IN and LP swing in antiphase, as they do in U1 below f0. Each input also keeps its own shape,
+g(v) = t (1 + even t) with t = vshape tanh(v / vshape).
+
+benches/model_dc.sp sweeps Y1 of the extracted ddcc from 1.3 to 2.0 V, first with Y3 at mid-rail and
+then with Y3 mirrored about 1.65 V. vshape and even are fitted to the first sweep over +-0.3 V. What the
+shapes of Y1 and Y3 leave of the second sweep over +-0.2 V, the linear input range, is fitted to the
+pair term by least squares, which gives kcm and kcm3 at each corner. The terms below come from the
+model_wake runs of `make sweep-thd` (build/sweep/model_CORNER, ddcc and core extracted) on commit
+2383beb. The THD that follows is compared with the transistors in doc/records/sweep_thd.md.
+
+| corner | vshape (V) | even (1/V) | kcm (1/V) | kcm3 (1/V^3) |
+|---|---|---|---|---|
+| typ | 1.738 | 0.02622 | 0.02059 | 1.104 |
+| ss | 1.445 | 0.02999 | 0.01047 | 1.453 |
+| ff | 2.188 | 0.01939 | 0.03603 | 0.8304 |
+| ss_hot | 1.995 | -0.009683 | 0.0907 | 0.7329 |
+| ff_cold | 1.318 | 0.05661 | -0.04098 | 1.685 |
+
+The tanh of each input's shape cannot follow the Y1 curve where it steepens, so even moves from corner
+to corner and kcm takes up what it leaves of the antiphase curve.
+
 ## Wake
 
 One off/on transient of each: EN rises at 71 ns with IN 100 mV above mid-rail, the sequencer in
 d_cosim and the same drivers. Both come from the whole sign-off run in CI of commit 483efd5:
 the transistors from its wake bench at typ (core extracted, shifters from their schematic), the model
-from the wake step of its model bench at typ, with the parameters fitted in that run.
+from the wake step of its model bench at typ, with the parameters fitted in that run. That step is now
+the model_wake bench. In its runs of the same `make sweep-thd`, with kcm and kcm3 in the model, EN to
+READY was 479.3 to 479.4 ns, LP within 1 % after 353.1 ns at typ and 361.3 to 368.8 ns at the other
+corners, and the error at READY at most 0.0047 %.
 
 | figure | transistors | model |
 |---|---|---|
