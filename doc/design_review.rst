@@ -160,18 +160,22 @@ plainly where that test is not built yet.
        before the change. With D at or above one period less clock-to-Q and setup, WAKE also lasts
        four clocks on a clean wake, which the change did not cause.
      - serious
-     - Not fixed. A wake that moves the ENABLE_RB check from OFF to the end of WAKE, with a flag for a
-       low readback seen since OFF, kept 479.9 ns in the review's runs but was not built. The
-       readback delay of the model is 3 ns, and the wake rows start from a long OFF, where the
-       change adds nothing. Open in signoff/pending.
-     - The sequencer bench cases of EN low pulses (row seq_bench), which allow one late clock after
-       such a pulse and do not hold the time to READY after it to 500 ns.
+     - OFF leaves on the wake synchroniser alone. A flag, cleared with the state, records an
+       ENABLE_RB low sampled since, and WAKE passes to PAUSE only with the flag set and ENABLE_RB
+       high. A WAKE that ends without the flag returns to OFF, which then waits for ENABLE_RB low,
+       so a readback stuck high still holds READY low. In Icarus runs with D from 0.5 to 19.8 ns,
+       EN to READY is at most 479.9 ns at every pulse width, state and EN phase tried.
+     - The sequencer bench (row seq_bench): EN low pulses of 1, 10 and 19.9 ns in every state with
+       no late clock allowed, READY within 480 ns of the release in every case where it rises, and
+       the ENABLE_RB stuck-high case, which expects three clocks of WAKE and then OFF. The bench
+       has the model's readback delay of about 3 ns, and longer delays were run in Icarus only.
    * - T2
      - The ENABLE readback synchroniser reset to 0, the value that lets OFF advance, with as many
        flops as the wake synchroniser. If it left reset one edge later than the wake flops (0.3 ns
        of skew at RST_N release), ENABLE_RB stuck high still gave READY.
      - moderate
-     - The ENABLE pair resets to 1, so OFF advances only on a low sampled after reset.
+     - The ENABLE pair resets to 1, so only a low sampled after reset sets the flag that WAKE
+       checks (T1).
      - The RST_N cases and the ENABLE_RB stuck-high case of the sequencer bench (row seq_bench).
        The skewed release itself was run only in the review's Icarus copies.
    * - T3

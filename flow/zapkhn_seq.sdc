@@ -29,9 +29,9 @@ set_output_delay -clock CLK -min 0 [all_outputs]
 # reach only the first flop of a two-flop synchroniser. EN and RST_N, through
 # clear_n, reach the clear of the wake synchroniser, which hands the release
 # on to run_n at a clock edge, and RST_N also clears the readback
-# synchronisers, whose ENABLE pair resets to the value that holds OFF. They
-# get no input delay, a one-period bound on their wiring and no hold or
-# removal check.
+# synchronisers, whose ENABLE pair resets high so that only a low sampled
+# after reset counts. They get no input delay, a one-period bound on their
+# wiring and no hold or removal check.
 set asynchronous_inputs [get_ports {EN RST_N ENABLE_RB HOLD_RB}]
 set_max_delay 20 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

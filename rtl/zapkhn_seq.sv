@@ -25,6 +25,8 @@ module zapkhn_seq #(
   logic enable_rb_sync;
   logic hold_rb_meta;
   logic hold_rb_sync;
+  logic enable_rb_fell;
+  logic enable_rb_wait;
   state_t state;
   logic [COUNT_WIDTH-1:0] count;
   logic [COUNT_WIDTH-1:0] count_last;
@@ -48,9 +50,9 @@ module zapkhn_seq #(
   // readback synchronisers
   // the readbacks return through the shifters with no timing relation to
   // CLK, and each of them steers several state and counter flops. They keep
-  // running in OFF, so that OFF can see an ENABLE readback stuck high. The
-  // ENABLE pair resets to 1, so that only a low sampled after reset lets OFF
-  // advance, whichever flop leaves reset first.
+  // running in OFF, so that a low ENABLE readback is caught however short
+  // the EN low pulse was. The ENABLE pair resets to 1, so that only a low
+  // sampled after reset counts, whichever flop leaves reset first.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       enable_rb_meta <= 1'b1;
@@ -74,12 +76,25 @@ module zapkhn_seq #(
 
   assign count_done = count == count_last;
 
-  // OFF waits for ENABLE_RB low and WAKE for HOLD_RB high, to catch a
-  // shifter stuck on either side
+  // ENABLE_RB low since the clear
+  // after an EN pulse shorter than the readback delay, ENABLE_RB falls only
+  // once the wake synchroniser is released, so the low is remembered here
+  // and checked at the end of WAKE. A WAKE that ends without it returns to
+  // OFF, which then waits for ENABLE_RB to read low, as it must when EN
+  // rose before AVDD or the readback is stuck high.
+  always_ff @(posedge CLK or negedge run_n)
+    if (!run_n)
+      enable_rb_fell <= 1'b0;
+    else if (!enable_rb_sync)
+      enable_rb_fell <= 1'b1;
+
+  // state advance
+  // WAKE also waits for ENABLE_RB and HOLD_RB high and SETTLE for HOLD_RB
+  // low, to catch a shifter stuck on either side
   always_comb
     case (state)
-      OFF:     advance = ~enable_rb_sync;
-      WAKE:    advance = count_done & enable_rb_sync & hold_rb_sync;
+      OFF:     advance = ~enable_rb_wait | ~enable_rb_sync;
+      WAKE:    advance = count_done & (~enable_rb_fell | enable_rb_sync & hold_rb_sync);
       PAUSE:   advance = count_done;
       SETTLE:  advance = count_done & ~hold_rb_sync;
       ON:      advance = 1'b0;
@@ -90,11 +105,18 @@ module zapkhn_seq #(
     if (!run_n) begin
       state <= OFF;
       count <= '0;
+      enable_rb_wait <= 1'b0;
     end else if (advance) begin
       count <= '0;
       case (state)
         OFF:     state <= WAKE;
-        WAKE:    state <= PAUSE;
+        WAKE:
+          if (enable_rb_fell) begin
+            state <= PAUSE;
+          end else begin
+            state <= OFF;
+            enable_rb_wait <= 1'b1;
+          end
         PAUSE:   state <= SETTLE;
         SETTLE:  state <= ON;
         default: state <= OFF;

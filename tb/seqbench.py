@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import shutil
@@ -37,14 +38,16 @@ def run(command, folder, log_name, env=None):
     return log
 
 
-def figure(log, name, source):
+def figure(log, name, source, kind=int):
     values = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
     if len(values) != 1:
         raise BenchError(f"{source} printed '{name} = ' {len(values)} times")
     try:
-        value = int(values[0])
+        value = kind(values[0])
     except ValueError:
         raise BenchError(f"{source} printed {name} = {values[0]}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{source} printed {name} = {values[0]}")
     return value
 
 
@@ -101,9 +104,12 @@ def sequencer_bench(folder):
     failures = figure(log, "failures", "the sequencer bench")
     listed = figure(log, "listed_misses", "the sequencer bench")
     cases = figure(log, "cases", "the sequencer bench")
+    ready_max = figure(log, "ready_max_ns", "the sequencer bench", float)
+    if ready_max <= 0:
+        raise BenchError(f"the sequencer bench timed no READY rise, see {folder / 'ngspice.log'}")
     if len([line for line in lines if line.startswith("case ")]) != cases:
         raise BenchError(f"the sequencer bench reported {cases} cases but printed another number, see {folder / 'ngspice.log'}")
-    return lines, failures, listed
+    return lines, failures, listed, ready_max
 
 
 def main():
@@ -138,8 +144,9 @@ def main():
         status = 1
 
     try:
-        lines, failures, listed = sequencer_bench(folder)
+        lines, failures, listed, ready_max = sequencer_bench(folder)
         print("\n".join(lines))
+        print(f"ready_max_ns = {ready_max:.3f}")
         print(f"listed_misses = {listed}")
         print(f"failures = {failures}")
     except BenchError as error:

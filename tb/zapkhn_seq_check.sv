@@ -31,6 +31,7 @@ module zapkhn_seq_check (
   // the bridges put each edge on an analog time step, up to about 15 ps from its crossing
   localparam realtime TOLERANCE = 0.03;
   localparam realtime SAMPLE_AFTER = 10.0;
+  localparam realtime READY_WITHIN = 480.0;
 
   localparam int ENABLE_RB_LOW = 0;
   localparam int ENABLE_RB_HIGH = 1;
@@ -52,23 +53,20 @@ module zapkhn_seq_check (
   // readiness and the BOOST rule, watched throughout
   bit armed;
   int ready_rises;
+  realtime ready_rise;
   logic lp_at_ready;
   int boost_rises;
   int boost_without_hold;
 
   always @(posedge ready_pin) begin
     ready_rises++;
+    ready_rise = $realtime;
     lp_at_ready = lp_settled;
   end
 
   always @(posedge boost_pin)
     if (armed)
       boost_rises++;
-
-  realtime enable_rb_fall;
-
-  always @(negedge enable_rb)
-    enable_rb_fall = $realtime;
 
   always @(boost, hold)
     if (boost === 1'b1 && hold !== 1'b1) begin
@@ -87,6 +85,8 @@ module zapkhn_seq_check (
   bit case_listed;
   int case_checks;
   int case_failures;
+  realtime case_ready_max;
+  realtime ready_max;
   int failures;
   int listed_misses;
   int cases;
@@ -97,6 +97,7 @@ module zapkhn_seq_check (
     case_listed = listed;
     case_checks = 0;
     case_failures = 0;
+    case_ready_max = 0.0;
   endtask
 
   task automatic expect_true(input bit ok, input string what);
@@ -108,6 +109,10 @@ module zapkhn_seq_check (
   endtask
 
   task automatic close_case;
+    string timing;
+    timing = "";
+    if (case_ready_max > 0.0)
+      timing = $sformatf(", READY %0.3f ns after the release", case_ready_max);
     cases++;
     if (case_checks == 0) begin
       failures++;
@@ -118,10 +123,10 @@ module zapkhn_seq_check (
                case_name, case_checks);
     end else if (case_listed) begin
       listed_misses++;
-      $display("case %s: %0d of %0d checks failed, listed miss", case_name, case_failures, case_checks);
+      $display("case %s: %0d of %0d checks failed, listed miss%s", case_name, case_failures, case_checks, timing);
     end else begin
       failures += case_failures;
-      $display("case %s: %0d of %0d checks failed", case_name, case_failures, case_checks);
+      $display("case %s: %0d of %0d checks failed%s", case_name, case_failures, case_checks, timing);
     end
   endtask
 
@@ -148,23 +153,20 @@ module zapkhn_seq_check (
     wait_for(edge_time + after);
   endtask
 
-  // a short EN pulse can end before ENABLE_RB has fallen through its synchroniser, and OFF
-  // waits for it, so the wake after such a pulse may start one clock late
-  bit late_wake_allowed;
-
   // stimulus
   realtime en_rise_delay;
   realtime en_fall_delay;
   int release_edge;
+  realtime release_time;
 
   task automatic wake;
     realtime driven;
-    late_wake_allowed = 1'b0;
     at_edge(edges + 1, 5.0);
     driven = $realtime;
     en_drive = 1'b1;
     @(posedge en);
-    en_rise_delay = $realtime - driven;
+    release_time = $realtime;
+    en_rise_delay = release_time - driven;
     release_edge = edges + 1;
   endtask
 
@@ -191,12 +193,6 @@ module zapkhn_seq_check (
     rises = ready_rises;
     for (int k = first; k <= last; k++) begin
       at_edge(release_edge + k, SAMPLE_AFTER);
-      if (k == WAKE_AT && late_wake_allowed && state === OFF && pins === OFF) begin
-        late_wake_allowed = 1'b0;
-        release_edge++;
-        k--;
-        continue;
-      end
       if (state !== expected(k) || pins !== expected(k)) begin
         expect_true(1'b0, $sformatf("state %b and outputs %b at edge %0d of the wake, %b expected",
                                     state, pins, k, expected(k)));
@@ -209,6 +205,12 @@ module zapkhn_seq_check (
       if (k == ON_AT) begin
         expect_true(ready_rises == rises + 1, "one READY rise");
         expect_true(lp_at_ready === 1'b1, "LP within 1 % of its final step when READY rises");
+        expect_true(ready_rise > release_time && ready_rise - release_time <= READY_WITHIN,
+                    $sformatf("READY %0.3f ns after the release", ready_rise - release_time));
+        if (ready_rise - release_time > case_ready_max)
+          case_ready_max = ready_rise - release_time;
+        if (ready_rise - release_time > ready_max)
+          ready_max = ready_rise - release_time;
       end
     end
   endtask
@@ -239,8 +241,8 @@ module zapkhn_seq_check (
     join
     @(posedge en);
     rise_seen = $realtime;
+    release_time = rise_seen;
     release_edge = edges + 1;
-    late_wake_allowed = enable_rb === 1'b1 || rise_seen - enable_rb_fall < 2 * PERIOD;
     expect_true(pins === OFF, "outputs OFF at the end of the EN pulse");
     expect_true(rise_seen - fall_seen > width - TOLERANCE && rise_seen - fall_seen < width + TOLERANCE,
                 $sformatf("EN pulse of %0.3f ns at the sequencer", rise_seen - fall_seen));
@@ -264,6 +266,7 @@ module zapkhn_seq_check (
     at_edge(edges + 1, 5.0);
     rst_drive = 1'b1;
     @(posedge rst_n);
+    release_time = $realtime;
     release_edge = edges + 1;
   endtask
 
@@ -292,6 +295,10 @@ module zapkhn_seq_check (
     int rises;
     bit ready_seen;
     bit forced_seen;
+    logic [3:0] held;
+    int held_from;
+    held = which == ENABLE_RB_HIGH ? OFF : which == HOLD_RB_HIGH ? SETTLE : WAKE;
+    held_from = which == ENABLE_RB_HIGH ? PAUSE_AT : which == HOLD_RB_HIGH ? ON_AT : WAKE_AT;
     if (en_drive)
       power_down(2);
     force_readback(which, 1'b1);
@@ -301,14 +308,15 @@ module zapkhn_seq_check (
     forced_seen = 1'b0;
     for (int k = 0; k <= 2 * ON_AT; k++) begin
       at_edge(release_edge + k, SAMPLE_AFTER);
-      // ENABLE_RB stuck high must keep the sequencer in OFF, the others stop it in WAKE or SETTLE
-      if (which == ENABLE_RB_HIGH)
-        expect_true(state === OFF && pins === OFF,
-                    $sformatf("state %b and outputs %b at edge %0d, OFF expected", state, pins, k));
-      else if (k < PAUSE_AT)
+      // ENABLE_RB stuck high sends WAKE back to OFF, HOLD_RB stuck high stops
+      // the wake in SETTLE and the others in WAKE
+      if (k < held_from)
         expect_true(state === expected(k) && pins === expected(k),
                     $sformatf("state %b and outputs %b at edge %0d, %b expected", state, pins, k, expected(k)));
-      if (k == WAKE_AT && which != ENABLE_RB_HIGH)
+      else
+        expect_true(state === held && pins === held,
+                    $sformatf("state %b and outputs %b at edge %0d, %b expected", state, pins, k, held));
+      if (k == WAKE_AT)
         wakes++;
       if (ready !== 1'b0 || ready_pin !== 1'b0)
         ready_seen = 1'b1;
@@ -399,6 +407,7 @@ module zapkhn_seq_check (
     expect_true(wakes > 0 && boost_rises == wakes, $sformatf("%0d BOOST rises in %0d wakes", boost_rises, wakes));
     close_case();
 
+    $display("ready_max_ns = %0.3f", ready_max);
     $display("failures = %0d", failures);
     $display("listed_misses = %0d", listed_misses);
     $display("cases = %0d", cases);

@@ -117,3 +117,15 @@ def test_hold_readback_stuck_high(tmp_path):
     assert figure(log, "hold_release_ns") == pytest.approx(HOLD_RELEASE_NS, abs=TOLERANCE_NS)
     assert figure(log, "ready_max_v") < 0.1 * dvdd
     assert re.search(r"meas tran at_ready_rise .* failed!", log), "READY rose"
+
+
+# an ENABLE readback stuck high ends WAKE on its count and returns to OFF with READY low
+def test_enable_readback_stuck_high(tmp_path):
+    log, dvdd = run_deck(tmp_path, readbacks="dvdd hold_rb")
+
+    assert figure(log, "enable_ns") == pytest.approx(ENABLE_NS, abs=TOLERANCE_NS)
+    assert figure(log, "boost_release_ns") == pytest.approx(BOOST_RELEASE_NS, abs=TOLERANCE_NS)
+    assert figure(log, "ready_max_v") < 0.1 * dvdd
+    assert figure(log, "boost_end_v") < 0.1 * dvdd
+    assert re.search(r"meas tran at_hold_fall .* failed!", log), "HOLD fell"
+    assert re.search(r"meas tran at_ready_rise .* failed!", log), "READY rose"

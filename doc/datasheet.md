@@ -51,18 +51,19 @@ through a short rppd (190 and 216 ohm), whose phase lead of omega r C offsets th
 | EN | input | DVDD | wake request, asynchronous |
 | READY | output | DVDD | LP settled and valid |
 
-EN must stay low until both supplies are up. The sequencer leaves OFF only once ENABLE_RB reads low,
-which it does once AVDD has reached about 0.66 V, so a wake requested before AVDD waits for it, but it
-does not wait for AVDD to be fully up. In one run with AVDD ramped over 1 us (typ, extracted core,
-outside the sign-off, doc/records/crossings.md) READY rose with AVDD at 2.34 V and LP 0.59 % from its
-final value, and a slower ramp can leave LP further out.
+EN must stay low until both supplies are up. A wake requested before AVDD runs three clocks of WAKE,
+finds that ENABLE_RB never read low and returns to OFF, where it waits for ENABLE_RB to read low. That
+happens once AVDD has reached about 0.66 V, so the wake waits for AVDD to start but not for it to be
+fully up. In one run with AVDD ramped over 1 us (typ, extracted core, outside the sign-off, with the
+earlier RTL that waited in OFF from the start, doc/records/crossings.md) READY rose with AVDD at 2.34 V
+and LP 0.59 % from its final value, and a slower ramp can leave LP further out.
 
 ## Wake and power-down
 
 | state | ENABLE | BOOST | HOLD | READY | leaves when |
 |---|---|---|---|---|---|
-| OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser, and ENABLE_RB low |
-| WAKE | 1 | 1 | 1 | 0 | 3 clocks, ENABLE_RB high and HOLD_RB high |
+| OFF | 0 | 0 | 1 | 0 | EN high after a two-flop synchroniser, and ENABLE_RB low if WAKE returned |
+| WAKE | 1 | 1 | 1 | 0 | 3 clocks, ENABLE_RB read low since OFF and now high, HOLD_RB high (to OFF if ENABLE_RB never read low) |
 | PAUSE | 1 | 0 | 1 | 0 | 8 clocks |
 | SETTLE | 1 | 0 | 0 | 0 | 10 clocks and HOLD_RB low |
 | ON | 1 | 0 | 0 | 1 | EN low |
@@ -88,12 +89,13 @@ and gives 479 ns.
 EN low or RST_N low clears the synchroniser and the state at once, so the macro powers down with no
 clock edge. The state leaves OFF on the clock edge after the second synchroniser flop rises. The
 readbacks pass two-flop synchronisers that run in every state, and a level shifter that fails to
-switch keeps READY low: OFF waits for ENABLE_RB low, WAKE for ENABLE_RB and HOLD_RB high, and SETTLE
-for HOLD_RB low. After an EN low pulse shorter than the ENABLE readback delay, the next wake can start
-one clock later. In
-OFF every NMOS gate line is at VSS and every PMOS gate line at AVDD, the X outputs are high-impedance,
-IBIAS is shunted to VSS and BP and LP are clamped to VMID. Each level-shifter latch powers up in its
-OFF state when DVDD is absent.
+switch keeps READY low. WAKE ends only when ENABLE_RB has read low since OFF and now reads high, with
+HOLD_RB high, and SETTLE waits for HOLD_RB low. The low is remembered from OFF on, so an EN low pulse
+shorter than the ENABLE readback delay does not delay the next wake. A WAKE that ends with no low seen
+returns to OFF, which then waits for ENABLE_RB low, so a readback stuck high gives three clocks of
+WAKE and then holds OFF. In OFF every NMOS gate line is at VSS and every PMOS gate line at AVDD, the X
+outputs are high-impedance, IBIAS is shunted to VSS and BP and LP are clamped to VMID. Each
+level-shifter latch powers up in its OFF state when DVDD is absent.
 
 ## Operating conditions
 
@@ -199,8 +201,12 @@ asynchronous and get a one-period bound on their wiring in place of a timing che
 The self-checking bench (tb/seqbench.py, `make seqbench`) runs the RTL in Icarus through d_cosim
 against the Verilog-A model at typical parameters over 26 cases: the whole wake, EN low pulses of 1,
 10 and 19.9 ns ending 0.1 ns before a clock edge in every state, RST_N low in every state, each
-readback stuck high and stuck low, and BOOST never high while HOLD is low. A reset test in Icarus counts
-outputs that are unknown after reset. Both gave zero in the run above.
+readback stuck high and stuck low, and BOOST never high while HOLD is low. A reset test in Icarus
+counts outputs that are unknown after reset. Both gave zero in the run above. The bench now also
+requires READY within 480 ns of the release of EN or RST_N wherever READY must rise, and allows no late
+clock after a short EN pulse. With the RTL that remembers the ENABLE_RB low, `make seqbench` and `make
+flow` outside the sign-off gave 0 failures, 0 reset unknowns, READY at most 475.0 ns after the
+release, worst slack 0.374 ns slow and 0.128 ns fast, and no route or antenna violation.
 
 ## Verilog-A model
 

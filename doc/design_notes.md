@@ -251,6 +251,9 @@ core, outside the sign-off) gave ENABLE_RB low at 0.50 us with AVDD at 0.66 V, R
 AVDD at 2.34 V, and LP 0.59 % from its final value at READY, against 258 % before. LP then leaves its
 band while AVDD still rises and is within 1 % for good 1.23 us after EN. A slower ramp would again
 let READY rise with LP unsettled, so the rule that EN stays low until both supplies are up stands. The run is described in Filter crossings, under Runs beyond the requirements.
+That run predates the ENABLE_RB flag (Wake late after a short EN pulse, below). With the flag the
+sequencer first runs three clocks of WAKE, finds no ENABLE_RB low and returns to OFF, where it waits as
+before. The run has not been repeated.
 
 ## Model cutoff read high
 
@@ -270,7 +273,9 @@ folder before each run. Run as `make -C $FLOW_HOME`, the tools write into the in
 script runs `make -f` from its own work folder, with a HOME of its own for KLayout. Reading the SDC
 again after the clock tree makes the clock ideal, so the SDC sets propagated clocks once
 ::clock_tree_built is set. The kit's extraction rules hold one nominal model, so both timing corners
-use the same parasitics.
+use the same parasitics. With the ENABLE_RB flag in the RTL, clock tree synthesis once added a dummy
+load to balance the tree. Its output drives no net, so the SPEF left it unannotated and the judge
+stopped, and the flow now runs clock tree synthesis without dummy loads.
 
 ## ENABLE_RB stuck high went unseen
 
@@ -282,6 +287,31 @@ After an EN low pulse that ends before ENABLE_RB has fallen through its synchron
 starts one clock later, and the bench allows that clock. A flag that remembered ENABLE_RB low in OFF
 was tried in a copy first and hung in WAKE after 1 ns pulses, because OFF then lasts two clocks,
 less than the readback delay and the synchroniser.
+
+## Wake late after a short EN pulse
+
+With OFF waiting for ENABLE_RB to read low, an EN low pulse that ended before ENABLE_RB had fallen
+through its synchroniser held the next wake in OFF for an extra clock. In Icarus runs of the RTL
+alone with a plain readback delay D (outside the project's benches), EN to READY reached 480.9 ns at D =
+3 ns and 495.0 ns at D = 19.8 ns, against 479.9 ns for a clean wake at the slowest EN phase, and the
+sequencer bench allowed one late clock after such a pulse.
+
+OFF now leaves on the wake synchroniser alone, and a flag (enable_rb_fell), cleared with the state,
+records any ENABLE_RB low sampled since. ENABLE rises only when WAKE begins, so the low is still in the
+synchroniser then and the flag is set before a WAKE of three clocks ends, for any D below about two
+clocks. WAKE passes to PAUSE with the flag set and ENABLE_RB and HOLD_RB high. A WAKE that ends without
+the flag returns to OFF, which then waits for ENABLE_RB to read low as before. A readback stuck high
+therefore gives three clocks of WAKE and then holds OFF with READY low. Without that return the
+sequencer would stay in WAKE with BOOST high whenever ENABLE_RB never reads low, as when EN rises before
+AVDD and ENABLE is already high by the time the shifter is powered.
+
+In the same Icarus runs, EN to READY is at most 479.9 ns for D from 0.5 to 19.8 ns, over EN low pulses
+of 0.5 to 19.9 ns in every state and at every phase tried. The sequencer bench no longer allows a late
+clock and holds READY to 480 ns after the release of EN or RST_N in every case where it must rise. In
+its run (`make seqbench`, RTL against the model, readback delay about 3 ns) every case passes, with READY
+at most 475.0 ns after the release. In an Icarus run where ENABLE_RB reads high until a set time and
+then follows ENABLE, as it does when EN rises before AVDD, READY rose at the same time as with the
+previous RTL.
 
 ## Sequencer bench traps
 

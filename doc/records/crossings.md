@@ -161,6 +161,10 @@ CONFIG a scratch copy of signoff/zapkhn.toml that lists only that bench (not com
 READY now waits for AVDD to reach about 0.66 V and rises 0.3 us before the ramp ends, with LP within
 its 1 % band at that moment. LP then leaves the band while AVDD still rises. Only this ramp was run.
 
+The run was made with the RTL in which OFF waited for ENABLE_RB before WAKE. The present RTL leaves
+OFF at once, runs three clocks of WAKE, finds that ENABLE_RB never read low and returns to OFF, where
+it waits in the same way. The case has not been run again with it.
+
 ## Runs not made
 
 - ddcc_i, loop, noise, thd, mc, pd and wake at the three conditions of the first table, which has only the shortest bench of each block.
