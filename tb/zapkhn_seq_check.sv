@@ -170,6 +170,21 @@ module zapkhn_seq_check (
     release_edge = edges + 1;
   endtask
 
+  // EN rising LEAD after an edge, so that the first edge to sample it is
+  // almost a period away, the slowest phase of a wake
+  task automatic wake_after_edge;
+    realtime rise_at;
+    at_edge(edges + 1, 5.0);
+    rise_at = edge_time + PERIOD + LEAD;
+    wait_for(rise_at - en_rise_delay);
+    en_drive = 1'b1;
+    @(posedge en);
+    release_time = $realtime;
+    release_edge = edges + 1;
+    expect_true(release_time - edge_time > LEAD - TOLERANCE && release_time - edge_time < LEAD + TOLERANCE,
+                $sformatf("EN rise %0.3f ns after the edge", release_time - edge_time));
+  endtask
+
   task automatic power_down(input int held);
     realtime driven;
     int first;
@@ -361,6 +376,13 @@ module zapkhn_seq_check (
     wake();
     follow(0, ON_AT + 2);
     power_down(5);
+    close_case();
+
+    // listed miss: the present counts put READY 24 clocks after EN at this
+    // phase, which leaves nothing of the 480 ns for clock-to-Q and the buffers
+    open_case("en_rise_after_edge", 1'b1);
+    wake_after_edge();
+    follow(0, ON_AT + 2);
     close_case();
 
     foreach (widths[w])

@@ -84,7 +84,8 @@ state     OFF| WAKE | PAUSE          | SETTLE              | ON
 BOOST ends eight clocks before HOLD is released, so the step that the end of the boost puts on the
 bias lines settles while BP and LP are still clamped. READY rises 23 to 24 clocks after EN, depending
 on the phase of EN against the clock. The wake bench raises EN just after an edge of its 20 ns clock
-and gives 479 ns.
+and gives 479 ns. With EN 0.1 ns after an edge the sequencer bench gives 480.2 ns (`make seqbench`,
+model).
 
 EN low or RST_N low clears the synchroniser and the state at once, so the macro powers down with no
 clock edge. The state leaves OFF on the clock edge after the second synchroniser flop rises. The
@@ -206,7 +207,9 @@ counts outputs that are unknown after reset. Both gave zero in the run above. Th
 requires READY within 480 ns of the release of EN or RST_N wherever READY must rise, and allows no late
 clock after a short EN pulse. With the RTL that remembers the ENABLE_RB low, `make seqbench` and `make
 flow` outside the sign-off gave 0 failures, 0 reset unknowns, READY at most 475.0 ns after the
-release, worst slack 0.374 ns slow and 0.128 ns fast, and no route or antenna violation.
+release, worst slack 0.374 ns slow and 0.128 ns fast, and no route or antenna violation. A 27th case,
+added after those runs, raises EN 0.1 ns after a clock edge. It is a listed miss, with READY 480.2 ns
+after EN in `signoff sim signoff/zapkhn.toml seqbench`, which gave 0 failures in the other 26.
 
 ## Verilog-A model
 

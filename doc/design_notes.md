@@ -313,6 +313,17 @@ at most 475.0 ns after the release. In an Icarus run where ENABLE_RB reads high 
 then follows ENABLE, as it does when EN rises before AVDD, READY rose at the same time as with the
 previous RTL.
 
+## READY at the slowest EN phase
+
+With the sequencer bench holding READY to 480 ns, a case that raises EN 0.1 ns after a clock edge gave
+READY 480.2 ns after EN (`make seqbench`, RTL against the model). The first edge to sample EN is then
+19.9 ns away, the state leaves OFF two edges later, and WAKE, PAUSE and SETTLE take 3, 8 and 10 clocks,
+24 clocks of 20 ns in all before clock-to-Q and the output buffers. The counts fill the 480 ns exactly,
+so at this phase nothing is left for the output path, while the specification's 500 ns is met with
+19.8 ns to spare. It is not fixed. Every clock taken off BOOST_CYCLES, PAUSE_CYCLES or SETTLE_CYCLES
+gains 20 ns, but PAUSE and SETTLE are set by the bias recovery and the LP settling, which the analog
+redesign will measure again. The case stays in the bench as a listed miss.
+
 ## Sequencer bench traps
 
 A `$finish` in Icarus under d_cosim does not end the ngspice run, so the checker raises DONE and the
