@@ -1,6 +1,6 @@
 module zapkhn_seq #(
-  parameter int BOOST_CYCLES = 3,
-  parameter int PAUSE_CYCLES = 8,
+  parameter int BOOST_CYCLES = 4,
+  parameter int PAUSE_CYCLES = 6,
   parameter int SETTLE_CYCLES = 10
 ) (input logic CLK, RST_N, EN, ENABLE_RB, HOLD_RB,
    output logic ENABLE, BOOST, HOLD, READY);

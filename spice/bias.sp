@@ -1,49 +1,71 @@
 * bias for two ddcc: cascode mirror from IBIAS, class-AB references, wake boost
+* every source is degenerated like the ddcc device that it copies, so each copy runs at the
+* density of its diode
 .subckt bias IBIAS VBN VBP VBNC VBPC AVDD VSS ENH ENL BOOSTH BOOSTL
 
-* reference stack, IBIAS 20 uA
-xm1 VBN VBN VSS VSS sg13_hv_nmos w=16.8u l=2u ng=2
-xm2 IBIAS IBIAS VBN VSS sg13_hv_nmos w=16.8u l=2u ng=2
+* reference stack, IBIAS 20 uA, 0.15 V of rppd
+xm1 vbr vbr n1 VSS sg13_hv_nmos w=16u l=2u ng=2
+xr1 n1 VSS VSS rppd w=2u l=57.98u b=0
+xm2 IBIAS IBIAS vbr VSS sg13_hv_nmos w=16.8u l=2u ng=2
 
-* VBP, 10 uA through a cascoded copy
-xm3 n3 VBN VSS VSS sg13_hv_nmos w=8.4u l=2u
+* VBP, 20 uA through a cascoded copy into a diode at the density of the class-AB source
+xm3 n3 vbr n3r VSS sg13_hv_nmos w=16u l=2u ng=2
+xr3 n3r VSS VSS rppd w=2u l=57.98u b=0
 xm4 VBP IBIAS n3 VSS sg13_hv_nmos w=8.4u l=2u
-xm5 VBP VBP AVDD AVDD sg13_hv_pmos w=10u l=2u
+xm5 VBP VBP p5 AVDD sg13_hv_pmos w=5.8u l=2u
+xr5 AVDD p5 VSS rppd w=1u l=56.22u b=0
 
-* VBNC, replicas of the NMOS output device and of its floating control device
-* each at a quarter of the ddcc current, so at the same density
-xm6 VBNC VBP AVDD AVDD sg13_hv_pmos w=10u l=2u
-xm7 VBNC VBNC n7 VSS sg13_hv_nmos w=8u l=0.6u
-xm8 n7 n7 VSS VSS sg13_hv_nmos w=2.4u l=2u
+* VBN, the tail line, on a diode of its own at 100 uA
+* the eight tails put about 4 pF on it, and this diode keeps its time constant near 12 ns
+xm6 vbnd VBP p6 AVDD sg13_hv_pmos w=14.5u l=1u ng=3
+xr6 AVDD p6 VSS rppd w=2u l=22.26u b=0
+xm7 VBN VBN n7 VSS sg13_hv_nmos w=80u l=2u ng=8
+xr7 n7 VSS VSS rppd w=4u l=22.84u b=0
+xm8 VBN ENH vbnd VSS sg13_hv_nmos w=8u l=0.45u
 
-* VBPC, the same for the PMOS side
-xm9 n9 VBN VSS VSS sg13_hv_nmos w=8.4u l=2u
-xm10 VBPC IBIAS n9 VSS sg13_hv_nmos w=8.4u l=2u
-xm11 n11 n11 AVDD AVDD sg13_hv_pmos w=3u l=1u
-xm12 VBPC VBPC n11 AVDD sg13_hv_pmos w=16u l=0.6u
+* VBNC, replicas of the NMOS output device and of its floating control device at 20 uA
+xm9 VBNC VBP p9 AVDD sg13_hv_pmos w=5.8u l=2u
+xr9 AVDD p9 VSS rppd w=1u l=56.22u b=0
+xm10 VBNC VBNC n10 VSS sg13_hv_nmos w=5.6u l=0.7u
+xm11 n10 n10 n11 VSS sg13_hv_nmos w=8.9u l=1.1u
+xr11 n11 VSS VSS rppd w=1u l=68.6u b=0
 
-* wake boost on VBN and VBP
-* a diode eight times wider joins each line while about eight times the current flows,
-* so the line charges fast towards its own level; each boost path is in series with an
-* ENABLE device so it never feeds a closed power-down switch
-xm13 n13 ENL AVDD AVDD sg13_hv_pmos w=8u l=0.45u
-xm14 n14 BOOSTL n13 AVDD sg13_hv_pmos w=8u l=0.45u
-xr1 n14 VBN VSS rppd w=1u l=56u b=0
-xm15 n15 VBN VSS VSS sg13_hv_nmos w=134.4u l=2u ng=8
-xm16 VBN BOOSTH n15 VSS sg13_hv_nmos w=8u l=0.45u
-xm17 n17 ENH VSS VSS sg13_hv_nmos w=4u l=0.45u
-xm18 n18 BOOSTH n17 VSS sg13_hv_nmos w=4u l=0.45u
-xr2 VBP n18 VSS rppd w=1u l=104u b=0
-xm19 n19 VBP AVDD AVDD sg13_hv_pmos w=80u l=2u ng=4
-xm20 VBP BOOSTL n19 AVDD sg13_hv_pmos w=8u l=0.45u
+* VBPC, the same for the PMOS side, the floating replica in its own well like xm11 of ddcc
+xm12 n12 vbr n12r VSS sg13_hv_nmos w=16u l=2u ng=2
+xr12 n12r VSS VSS rppd w=2u l=57.98u b=0
+xm13 VBPC IBIAS n12 VSS sg13_hv_nmos w=8.4u l=2u
+xm14 n14 n14 p14 AVDD sg13_hv_pmos w=5u l=0.47u
+xr14 AVDD p14 VSS rppd w=1u l=68.6u b=0
+xm15 VBPC VBPC n14 n14 sg13_hv_pmos w=25.6u l=0.7u ng=2
+
+* wake boost on VBP and VBN
+* each line gets a second diode at four times its current, at the density of its own diode,
+* and about that current, so the line charges fast and lands near its final level; every
+* switch sits at the far end of its rppd, away from the line, so that its charge does not
+* kick the line when BOOST ends, and each boost current is in series with an ENABLE device
+* so it never feeds a closed power-down switch
+xr16 VBP n16 VSS rppd w=1u l=60u b=0
+xm17 n17 ENH n16 VSS sg13_hv_nmos w=4u l=0.45u
+xm18 VSS BOOSTH n17 VSS sg13_hv_nmos w=4u l=0.45u
+xm19 VBP VBP n19r AVDD sg13_hv_pmos w=23.2u l=2u ng=4
+xr19 n19s n19r VSS rppd w=2u l=26.7u b=0
+xm20 n19s BOOSTL AVDD AVDD sg13_hv_pmos w=16u l=0.45u ng=2
+xm21 VBN VBP n21r AVDD sg13_hv_pmos w=11.6u l=1u ng=2
+xr21 n22 n21r VSS rppd w=2u l=26.7u b=0
+xm22 n23 ENL AVDD AVDD sg13_hv_pmos w=16u l=0.45u ng=2
+xm23 n22 BOOSTL n23 AVDD sg13_hv_pmos w=16u l=0.45u ng=2
+xm24 VBN VBN n24r VSS sg13_hv_nmos w=64u l=2u ng=8
+xr24 n24r n24s VSS rppd w=4u l=27.5u b=0
+xm25 n24s BOOSTH VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 
 * power-down, IBIAS shunted and every line to its off rail
-xm21 IBIAS ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
-xm22 VBN ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
-xm23 VBNC ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
-xm24 n7 ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
-xm25 VBP ENH AVDD AVDD sg13_hv_pmos w=2u l=0.45u
-xm26 VBPC ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
-xm27 n11 ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+xm26 IBIAS ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
+xm27 vbr ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
+xm28 VBN ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
+xm29 VBNC ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm30 n10 ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm31 VBP ENH AVDD AVDD sg13_hv_pmos w=2u l=0.45u
+xm32 VBPC ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+xm33 n14 ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 
 .ends bias

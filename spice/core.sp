@@ -18,12 +18,13 @@ xr2b r2n1 r2n2 VSS rppd w=2u l=4.565u b=0
 xr2c r2n2 r2n3 VSS rppd w=2u l=4.565u b=0
 xr2d r2n3 VMID VSS rppd w=2u l=4.565u b=0
 
-* C1 2.97 pF, C2 8.96 pF drawn, 1:3 against the Q rise from the follower lag
-* the series rppd give each integrator a phase lead of omega r C against the follower lag
-xrc1 BP c1t VSS rppd w=2u l=1.2u b=0
-xc1 c1t VSS cap_cmim w=44.5u l=44.5u
-xrc2 LP c2t VSS rppd w=2u l=1.4u b=0
-xc2 c2t VSS cap_cmim w=77.3u l=77.3u
+* C1 3.95 pF and C2 7.95 pF drawn, near 1:2 since the follower lag is small
+* the series rppd (300 ohm each) give each integrator a phase lead of omega r C against the
+* lag that is left at typical
+xrc1 BP c1t VSS rppd w=2u l=2.04u b=0
+xc1 c1t VSS cap_cmim w=51.3u l=51.3u
+xrc2 LP c2t VSS rppd w=2u l=2.04u b=0
+xc2 c2t VSS cap_cmim w=72.8u l=72.8u
 
 * HOLD clamps BP and LP to VMID
 xm1 BP HOLDH VMID VSS sg13_hv_nmos w=4u l=0.45u

@@ -16,8 +16,8 @@ module zapkhn_seq_check (
   localparam logic [3:0] SETTLE = 4'b1000;
   localparam logic [3:0] ON = 4'b1001;
 
-  localparam int BOOST_CYCLES = 3;
-  localparam int PAUSE_CYCLES = 8;
+  localparam int BOOST_CYCLES = 4;
+  localparam int PAUSE_CYCLES = 6;
   localparam int SETTLE_CYCLES = 10;
 
   // edges counted from the first edge that samples the release of EN and RST_N
@@ -378,9 +378,8 @@ module zapkhn_seq_check (
     power_down(5);
     close_case();
 
-    // listed miss: the present counts put READY 24 clocks after EN at this
-    // phase, which leaves nothing of the 480 ns for clock-to-Q and the buffers
-    open_case("en_rise_after_edge", 1'b1);
+    // EN just after an edge: READY comes 23 clocks after EN, the latest phase
+    open_case("en_rise_after_edge");
     wake_after_edge();
     follow(0, ON_AT + 2);
     close_case();
