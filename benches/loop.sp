@@ -1,6 +1,6 @@
 zapkhn X-follower loop gains, both loops opened inside the filter
 
-.include fixture.sp
+.include ddcc_fixture.sp
 
 * each ddcc of the core with the load of its X node: R to VMID, its own sensing gate,
 * wiring and, for U1, the Y1 gate that HP drives; the Y inputs and Z sit at fixed levels,

@@ -36,9 +36,10 @@ xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 .save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbnc) v(xdut.xcore.vbpc)
 
 .control
-* straight to the transient operating point: gmin and source stepping of the powered-down
-* state take up to 30 minutes to fail at -40 C
-optran 0 0 0 10n 5u 0
+* the sequencer's outputs are unknown at the operating point, so the bridges hold the
+* level-shifter inputs at half DVDD and their latches sit balanced; where gmin and source
+* stepping cannot leave that point, a transient in 10 ns steps finds the powered-down state
+optran 1 1 1 10n 5u 0
 tran 0.2n 0.8u
 let en = v(en)
 let boost = v(boost)
