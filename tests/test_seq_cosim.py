@@ -14,8 +14,8 @@ VVP = ROOT / "build" / "rtl" / "zapkhn_seq.vvp"
 PERIOD_NS = 20.0
 TOLERANCE_NS = 2.0
 
-BOOST_CYCLES = 3
-PAUSE_CYCLES = 8
+BOOST_CYCLES = 4
+PAUSE_CYCLES = 6
 SETTLE_CYCLES = 10
 
 # EN rises 1 ns after a clock edge and WAKE starts on the third edge
