@@ -1,7 +1,8 @@
 """Hand calculation of the ddcc terms and of the filter they make, printed beside the benches.
 
 The small-signal values are those of the kit's operating point of each device at typical,
-27 C and 3.3 V, read from ngspice's device listing of the ddcc_v bench and typed in here.
+27 C and 3.3 V, read from ngspice's device listing of the schematic ddcc with U1's loads and
+typed in here.
 
     python3 -m zapkhn.handcalc RUNS     RUNS is the spec folder of `signoff sim ... ddcc_v ddcc_i ac`
 """
@@ -16,50 +17,68 @@ import numpy as np
 from . import measure
 
 # operating point at typical (S, F, ohm)
-GM_INPUT = 0.689e-3
-GDS_NODE_A = (4.46 + 4.43 + 1.74 + 0.63 + 16.4 + 2.98) * 1e-6
-GM_OUT_P, GM_OUT_N = 0.166e-3, 0.192e-3
-GM_FLOAT_P, GM_FLOAT_N = 0.602e-3, 0.91e-3
+GM_INPUT, GDS_INPUT = 1.81e-3, 28.9e-6
+GM_MIRROR, GDS_MIRROR = 1.18e-3, 3.8e-6
+GM_OUT_P, GDS_OUT_P = 0.600e-3, 4.7e-6
+GM_OUT_N, GDS_OUT_N = 0.909e-3, 7.9e-6
+GM_FLOAT_P, GM_FLOAT_N = 86.4e-6, 83.7e-6
+R_SPLIT, R_MIRROR, R_OUT = 3.5e3, 0.88e3, 3.45e3
 R_FILTER = 2.49e3
 
-CGS_INPUT, CGG_INPUT = 159e-15, 181e-15
-C_NODE_C = (56.1 + 56.2 + 54.8 + 14.3 + 11.2 + 15) * 1e-15
-C_NODE_A = (38.1 + 38.3 + 438 + 119 + 7.7 + 16.5 + 12 + 15) * 1e-15
-C_X_DRAINS = (1.53 + 1.27) * 1e-15
+CGS_INPUT, CGG_INPUT, CGD_INPUT = 127e-15, 147e-15, 25e-15
+CGS_OUT_P, CGB_OUT_P = 29.7e-15, 5.8e-15
+CGS_OUT_N, CGB_OUT_N = 118.8e-15, 16.7e-15
+C_COMP = 1.5e-15 * 100 + 40e-18 * 40
+# drains, overlap and the floating pair on node a, and the floating pair on node c
+C_NODE_A_REST = 110e-15
+C_NODE_C_REST = 20e-15
+C_X_DRAINS = 10e-15
 C_X_WIRE = 20e-15
 
-GM_CASCODE_P, GDS_CASCODE_P, GDS_COPY_P = 0.23e-3, 3.4e-6, 0.503e-6
-GM_CASCODE_N, GDS_CASCODE_N, GDS_COPY_N = 0.397e-3, 10.7e-6, 1.27e-6
-C_Z = (1.53 + 1.27 + 10) * 1e-15
-
 # filter
-C1_DRAWN, C2_DRAWN = 2.97e-12, 8.96e-12
-R_LEAD1, R_LEAD2 = 190.1, 215.9
+C1_DRAWN = 1.5e-15 * 51.3**2 + 40e-18 * 4 * 51.3
+C2_DRAWN = 1.5e-15 * 72.8**2 + 40e-18 * 4 * 72.8
+R_LEAD1, R_LEAD2 = 300.0, 300.0
 C_CLAMP, C_WIRE_Z = 10e-15, 30e-15
 F0_DESIGN = 11.25e6
 
 
+def degenerated(gm, r):
+    """Transconductance of a device with r in its source."""
+    return gm / (1 + gm * r)
+
+
 def ddcc():
     """The conveyor terms from the operating point."""
+    # each device of a split-tail pair sees Rs/2 to the pair's virtual ground
+    g_input = degenerated(GM_INPUT, R_SPLIT / 2)
     share_n = GM_FLOAT_P / GM_FLOAT_N
-    g_out = GM_OUT_P + share_n * GM_OUT_N
-    r_node_a = 1 / GDS_NODE_A
-    loop_dc = GM_INPUT * r_node_a * g_out * R_FILTER
-    c_node_a = C_NODE_A + share_n * C_NODE_C
-    unity = GM_INPUT * g_out * R_FILTER / c_node_a
-    # the source of a pair follows half of its gate
-    c_y = CGS_INPUT / 2 + (CGG_INPUT - CGS_INPUT)
-    c_x = 2 * c_y + C_X_DRAINS + C_X_WIRE
-    r_z = 1 / (GDS_CASCODE_P * GDS_COPY_P / GM_CASCODE_P + GDS_CASCODE_N * GDS_COPY_N / GM_CASCODE_N)
+    g_out = degenerated(GM_OUT_P, R_OUT) + share_n * degenerated(GM_OUT_N, R_OUT)
+    # the drain of a degenerated pair device looks into Rs and the other source
+    g_node_a = (2 * GDS_INPUT / (2 + GM_INPUT * R_SPLIT) + GDS_MIRROR / (1 + GM_MIRROR * R_MIRROR))
+    loop_dc = g_input / g_node_a * g_out * R_FILTER
+    # a source-degenerated gate sees its gate-source capacitance divided by 1 + gm r
+    c_gate_p = CGS_OUT_P / (1 + GM_OUT_P * R_OUT) + CGB_OUT_P
+    c_gate_n = CGS_OUT_N / (1 + GM_OUT_N * R_OUT) + CGB_OUT_N
+    c_node_a = C_COMP + 2 * c_gate_p + C_NODE_A_REST + share_n * (2 * c_gate_n + C_NODE_C_REST)
+    unity = g_input * g_out * R_FILTER / c_node_a
+    # Y1 and Y3 drain into node a, which swings against them by 1 / (g_out R)
+    c_y_b = CGS_INPUT / (1 + GM_INPUT * R_SPLIT / 2) + (CGG_INPUT - CGS_INPUT)
+    c_y = c_y_b + CGD_INPUT * (1 + 1 / (g_out * R_FILTER))
+    # X drives its own sense gate, which drains into the mirror diode, and the HP load's Y1
+    c_x = c_y_b + c_y + C_X_DRAINS + C_X_WIRE
+    r_copy_p = (1 + GM_OUT_P * R_OUT) / GDS_OUT_P
+    r_copy_n = (1 + GM_OUT_N * R_OUT) / GDS_OUT_N
+    r_z = r_copy_p * r_copy_n / (r_copy_p + r_copy_n)
     return {
         "beta": loop_dc / (1 + loop_dc),
         "beta_f3db_mhz": unity / (2 * math.pi) / 1e6,
         "alpha": 1.0,
         "c_x_ff": c_x * 1e15,
         "c_y_ff": c_y * 1e15,
-        "r_x_ohm": 1 / (g_out * GM_INPUT * r_node_a),
+        "r_x_ohm": 1 / (g_out * g_input / g_node_a),
         "r_z_kohm": r_z / 1e3,
-        "c_z_ff": C_Z * 1e15,
+        "c_z_ff": 2 * C_X_DRAINS * 1e15,
     }
 
 
