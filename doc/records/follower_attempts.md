@@ -77,3 +77,81 @@ The LP cutoff stays below 8 MHz at ss and ff_cold while f0_typ holds the typical
 11.3 MHz. With this pairing LP falls faster than the BP peak suggests (9.55 against 11.28 MHz at typ,
 a ratio of 0.85 where an ideal biquad of Q 0.68 gives 0.96), so the window of the LP cutoff and the window of the
 typical BP frequency cannot both be centred. The whole sign-off run gives the final figures.
+
+# Degenerated follower
+
+From attempt 7 on, the ddcc has the architecture's degenerated form: each input pair on split tails
+with an rppd between the sources, a grounded cap_cmim at the first stage's output, and a class-AB X
+stage whose devices and Z copies carry rppd in their sources. Sizes were first explored in a scratch
+deck of one ddcc with R1, its sense gate and a second section's Y1 gate as loads, at the five corners
+(loop gain by double injection, beta and alpha at each corner's passive f0), and then checked with the
+project's benches in a scratch copy of the repository, on the schematic, with
+`signoff sim signoff/zapkhn.toml BENCHES --schematic --corner typ,ss,ff,ss_hot,ff_cold`. The net
+phase is that of the integrator of U1 (beta from Y1 and alpha) at the corner's f0, less the lead of
+the series rppd, which the later attempts take into account through C1 and C2.
+
+## Attempt 7: first degenerated sizes
+
+Input devices 48/1.4 um at 50 uA with Rs 12 kohm (gm Rs/2 near 3.5), mirror with 0.25 V of rppd,
+X devices at 100 uA with 2 kohm, a 100 um2 compensation cap, no cascodes on the Z copies (their output
+resistance was 0.7 to 2.4 Mohm without them, and the PMOS cascode had no headroom at 3.0 V). Loop,
+ddcc_v and ddcc_i at typ: crossover 24.5 MHz, margin 74.6 deg, beta 0.972 and 24.7 deg of lag at
+11.25 MHz. Node a carried about 430 fF of MOS capacitance (the output gates, the wide input drains and
+the class-AB pair) beside 150 fF of cap_cmim, so the crossover followed the MOS devices and not f0.
+
+## Attempt 8: inputs at 100 uA, floating pair starved
+
+Inputs 60/1.5 um at 100 uA, output devices 16/1 and 10/2 um at 70 uA with 2.9 kohm, no compensation
+cap. Loop at five corners: crossover 28.4 (ss_hot) to 40.4 MHz (ff_cold), margin 59.4 to 68.9 deg, net
+phase -11.4 deg at typ, -18.4 at ss_hot and -9.4 at ff_cold. The floating class-AB PMOS sat in the
+common well at AVDD with its source at node a, so body effect lifted its threshold, the bias replica
+lost its headroom at ss and the class-AB pair split 26 to 3 uA: the NMOS half of the X stage followed
+node a by a gain of 0.24 to 0.66 over the corners. The floating PMOS and its replica now sit in wells
+of their own, tied to their sources.
+
+## Attempt 9: small fast devices, first filter figures
+
+Inputs 50/1 um at 150 uA with Rs 5.8 kohm, X devices 32/0.45 and 12/0.5 um with 4 kohm, first-stage
+output on the NMOS gate node, the old C1:C2 of 1:3. ac and loop at five corners:
+
+| corner | lp_cutoff (MHz) | bp_f0 (MHz) | bp_q | response (dB) | loop_pm (deg) |
+|---|---|---|---|---|---|
+| typ | 9.13 | 11.9 | 0.594 | 0.46 | 62.5 |
+| ss | 7.62 | 10.0 | 0.583 | 0.37 | 61.2 |
+| ss_hot | 11.6 | 14.7 | 0.614 | 0.98 | 64.1 |
+| ff | 10.4 | 13.5 | 0.604 | 0.79 | 67.7 |
+| ff_cold | 7.44 | 9.86 | 0.582 | 0.39 | 61.5 |
+
+With the small lag left, C1:C2 of 1:3 gave Q near 0.6. With C1 and C2 at 50 and 71 um and 400 and
+200 ohm leads, the cutoff came to 9.01 to 14.0 MHz and Q to 0.707 to 0.754, but the response reached
+1.57 dB at ff: HP read 1 to 1.5 dB low above f0, because the DC loop gain of the follower was only 8
+at ff (beta 0.87). The first-stage output on the NMOS gate node also left the input devices' drains
+within 0.11 V of saturation at ff, so the output went back to the PMOS gate node.
+
+## Attempt 10: the sizes now in spice/
+
+The scratch deck ran a constrained random search over the sizes: integrator phase within about
+1 deg of typ at every corner, margin at least 55 deg, DC beta at least 0.955, gm Rs/2 at least 3,
+input devices of at least 60 um2, mirror devices of at least 50 um2, an offset estimate from the
+kit's mismatch coefficients, and every device at least 0.3 V clear of triode with the inputs
+0.25 V from mid-rail. Its best sizes were rounded into spice/ddcc.sp: inputs 100/0.65 um at 135 uA
+with 3.5 kohm (gm Rs/2 = 3.17 at typ), mirror 70/0.8 um with 0.24 V of rppd, X devices 25.5/0.47 and
+46/1.1 um at 103 uA with 3.45 kohm (gm Ro 2.1 and 3.1), a class-AB pair of 13.5 uA and a 10 um
+cap_cmim at node a; C1 and C2 51.3 and 72.8 um with 300 ohm leads. Schematic, ac, loop and ddcc_i:
+
+| corner | lp_cutoff (MHz) | bp_f0 (MHz) | bp_q | response (dB) | loop_pm (deg) | crossover (MHz) | integrator 1 (deg) | integrator 2 (deg) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 10.82 | 10.85 | 0.723 | 0.83 | 54.7 | 70.8 | -5.27 | -6.21 |
+| ss | 8.82 | 8.99 | 0.709 | 0.67 | 55.1 | 74.5 | -4.18 | -5.02 |
+| ss_hot | 13.73 | 13.44 | 0.736 | 1.07 | 53.7 | 70.9 | -6.68 | -7.73 |
+| ff | 13.65 | 13.35 | 0.743 | 0.85 | 57.1 | 71.1 | -6.66 | -7.72 |
+| ff_cold | 8.81 | 8.99 | 0.704 | 0.80 | 54.9 | 70.1 | -4.17 | -5.01 |
+
+The crossover now stays within 70 to 75 MHz over the corners, where it spread from 57 to 97 MHz
+before, but it does not rise with f0: node a is still mostly MOS capacitance (about 60 % of it), and
+the MOS terms that degeneration leaves (gm Rs/2 of 3, gm Ro of 2 to 3) fall at 85 C, where the bcs
+passives raise f0. The integrator phase therefore spreads -1.5 to +1.1 deg about typ, against the
++-1 deg of the plan. A larger cap_cmim at node a makes the crossover follow f0 more closely, but at
+the current of this design each step of it lengthens the lag by more than it narrows the spread
+(12 um gave -1.5 to +1.3 deg in the scratch deck). The mismatch run gave |mean| + 3 sigma of
+16.5 mV (sigma 5.2 mV, schematic, 30 samples).
