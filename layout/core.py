@@ -38,13 +38,20 @@ CAP_GAP = 2.0
 CAP_STRAP = 6.0
 BLOCK_GAP = 6.0
 
-# rows bottom to top, where a+b interdigitates two devices, four joined devices make a quad and joined
-# resistors are interleaved between dummies; devices not named get rows of their own kind
+# each column bottom to top, where a+b interdigitates two devices, four joined devices make a quad,
+# joined resistors are interleaved between dummies and a capacitor takes the right column's width;
+# devices not named get rows of their own kind and body, NMOS left, PMOS right, resistors on the lower side
 ROWS = {
-    'ddcc': ['xm3 xm6 xm12 xm21', 'xm1+xm2+xm4+xm5', 'xm10 xm14+xm17 xm18',
-             'xm7 xm8 xm11 xm19 xm20', 'xm13+xm15 xm16', 'xm9'],
-    'resistors': ['xr1+xr2'],
+    'ddcc': {
+        'left': ['xm14+xm17 xm10 xm12 xm21', 'xm1+xm2+xm4+xm5', 'xrs1+xrs2 xr3a+xr3b xr6a+xr6b', 'xm3a+xm3b',
+                 'xm6a+xm6b'],
+        'right': ['xr13+xr15 xr14+xr17 xr12', 'xm13+xm15', 'xcc', 'xm11', 'xm9 xm19 xm20', 'xm7+xm8',
+                  'xr7+xr8 xr9'],
+    },
+    'resistors': {'left': ['xr1+xr2']},
 }
+# an interdigitated pair with more fingers than this takes two rows in common centroid
+ROW_FINGERS = 16
 
 
 # netlist
@@ -137,14 +144,14 @@ def extent(cell, name):
 # row units
 
 def unit(device, ng, nets=None):
-    d, g, s = nets or device['nodes'][:3]
+    d, g, s, body = nets or device['nodes'][:4]
     return {'kind': device['model'][-4:], 'finger': device['w'] / device['ng'], 'l': device['l'], 'ng': ng,
-            'bottom': [d if k % 2 else s for k in range(ng + 1)], 'top': g}
+            'bottom': [d if k % 2 else s for k in range(ng + 1)], 'top': g, 'body': body}
 
 
 def dummy(device):
     rail = 'vss' if device['model'].endswith('nmos') else 'avdd'
-    return unit(device, 1, [rail] * 3)
+    return unit(device, 1, [rail] * 4)
 
 
 def halves(device):
@@ -158,7 +165,10 @@ def interdigitated(first, second):
     order = []
     for k in range(max(first['ng'], second['ng'])):
         order += [device for device in ((first, second) if k % 2 == 0 else (second, first)) if k < device['ng']]
-    return [unit(device, 1) for device in order]
+    if len(order) <= ROW_FINGERS or first['ng'] != second['ng'] or first['ng'] % 2:
+        return [[unit(device, 1) for device in order]]
+    half = len(order) // 2
+    return [[unit(device, 1) for device in order[:half]], [unit(device, 1) for device in order[half:]]]
 
 
 def quad(devices):
@@ -170,7 +180,7 @@ def quad(devices):
 def pieces(device):
     count = max(1, math.ceil(device['l'] / RESISTOR_UNIT))
     nets = [device['nodes'][0]] + [f'{device["name"]}_{k}' for k in range(1, count)] + [device['nodes'][1]]
-    return [{'kind': 'rppd', 'w': device['w'], 'l': grid(device['l'] / count), 'ends': nets[k:k + 2]}
+    return [{'kind': 'rppd', 'w': device['w'], 'l': grid(device['l'] / count), 'ends': nets[k:k + 2], 'body': None}
             for k in range(count)]
 
 
@@ -180,50 +190,62 @@ def members(devices, token):
 
 def rows_of(devices, plan):
     rows, placed = [], set()
-    for line in plan:
-        row = []
-        for token in line.split():
-            group = [found for found in (members(devices, name) for name in token.split('+')) if found]
-            placed.update(device['name'] for found in group for device in found)
-            if not group:
-                continue
-            if group[0][0]['model'] == 'rppd':
-                chains = [[piece for device in found for piece in pieces(device)] for found in group]
-                ends = [dict(chains[0][0], ends=['vss', 'vss'])] if len(chains) > 1 else []
-                row += ends + [piece for pair in zip_longest(*chains) for piece in pair if piece] + ends
-            elif len(group) == 4:
-                rows += quad([found[0] for found in group])
-            elif len(group) == 2:
-                row += interdigitated(group[0][0], group[1][0])
-            else:
-                row += [unit(found[0], found[0]['ng']) for found in group]
-        if row:
-            rows.append(row)
+    for side, lines in plan.items():
+        for line in lines:
+            row = []
+            for token in line.split():
+                group = [found for found in (members(devices, name) for name in token.split('+')) if found]
+                placed.update(device['name'] for found in group for device in found)
+                if not group:
+                    continue
+                if group[0][0]['model'] == 'cap_cmim':
+                    rows.append((side, group[0][0]))
+                elif group[0][0]['model'] == 'rppd':
+                    chains = [[piece for device in found for piece in pieces(device)] for found in group]
+                    ends = [dict(chains[0][0], ends=['vss', 'vss'])] if len(chains) > 1 else []
+                    row += ends + [piece for pair in zip_longest(*chains) for piece in pair if piece] + ends
+                elif len(group) == 4:
+                    rows += [(side, half) for half in quad([found[0] for found in group])]
+                elif len(group) == 2:
+                    split = interdigitated(group[0][0], group[1][0])
+                    row += split[0]
+                    rows += [(side, half) for half in split[1:]]
+                else:
+                    row += [unit(found[0], found[0]['ng']) for found in group]
+            if row:
+                rows.append((side, row))
 
-    for model in MODELS[:3]:
+    # a PMOS whose body is not AVDD gets rows of its own, since its well carries its body net
+    def body(device):
+        return device['nodes'][3] if device['model'].startswith('sg13_hv') else None
+
+    kinds = [(model, net) for model in MODELS[:3] for net in dict.fromkeys(
+        body(device) for device in devices.values() if device['model'] == model)]
+    for model, net in kinds:
         row, length = [], 0.0
         for device in devices.values():
-            if device['model'] != model or device['name'] in placed:
+            if device['model'] != model or body(device) != net or device['name'] in placed:
                 continue
             units = pieces(device) if model == 'rppd' else [unit(device, device['ng'])]
             span = len(units) * (device['w'] + 1.0) if model == 'rppd' else device['ng'] * (device['l'] + 0.4) + 1.5
             if row and length + span > ROW_LENGTH:
-                rows.append(row)
+                rows.append((None, row))
                 row, length = [], 0.0
             row += units
             length += span
         if row:
-            rows.append(row)
+            rows.append((None, row))
+    rows += [(None, device) for device in devices.values() if device['model'] == 'cap_cmim' and device['name'] not in placed]
     return rows
 
 
 def draw_row(layout, name, units):
     cell = layout.create_cell(name)
-    kind = units[0]['kind']
+    kind, body = units[0]['kind'], units[0]['body']
     sides = {}
     for item in units:
-        if item['kind'] != kind:
-            raise SystemExit(f'{name}: {kind} and {item["kind"]} in one row')
+        if item['kind'] != kind or item['body'] != body:
+            raise SystemExit(f'{name}: {kind} on {body} and {item["kind"]} on {item["body"]} in one row')
         if kind == 'rppd':
             # series units turn so that each shared end lies on one side
             first, second = item['ends']
@@ -291,7 +313,7 @@ def draw_row(layout, name, units):
     # ties
     ties = [('ptap1', 'vss', 0.0)]
     if pmos:
-        ties += [('ntap1', 'avdd', 3.1), ('ntap1', 'avdd', row_top - 0.1)]
+        ties += [('ntap1', body, 3.1), ('ntap1', body, row_top - 0.1)]
         row_top += 1.9
         box(cell, 'NWell', -1.0, 2.2, length + 1.0, row_top)
     elif kind == 'nmos' and active + reach - 1.6 > TIE_REACH:
@@ -313,18 +335,29 @@ def draw_block(layout, name, ports, devices):
     for device in devices.values():
         if device['model'] not in MODELS:
             raise SystemExit(f'{name}: no layout for {device["name"]} ({device["model"]})')
-        if device['model'].startswith('sg13_hv') and device['nodes'][3] not in SUPPLIES:
+        if device['model'] == 'sg13_hv_nmos' and device['nodes'][3] != 'vss':
             raise SystemExit(f'{name}: {device["name"]} has its body on {device["nodes"][3]}')
-    rows = [draw_row(layout, f'{name}_row{k}', row) for k, row in enumerate(rows_of(devices, ROWS.get(name, [])))]
     caps = [device for device in devices.values() if device['model'] == 'cap_cmim']
     pins = [port.lower() for port in ports]
 
-    # NMOS left, PMOS right, resistors on the lower side
+    # planned rows in their column, NMOS left, PMOS right, other resistors on the lower side
+    entries = rows_of(devices, ROWS.get(name, {}))
     heights = {True: 0.0, False: 0.0}
-    stacked = sum(device['l'] + 4.0 for device in caps)
-    placed = []
-    for row, top, row_tracks, kind in rows:
-        mirrored = kind == 'nmos' or kind == 'rppd' and heights[True] <= heights[False] + stacked
+    stacked = sum(device['l'] + 4.0 for side, device in entries if side is None and isinstance(device, dict))
+    placed, mims = [], []
+    for k, (side, entry) in enumerate(entries):
+        if isinstance(entry, dict):
+            if side == 'left':
+                raise SystemExit(f'{name}: {entry["name"]} must stand in the right column')
+            mims.append((entry, heights[False]))
+            heights[False] += entry['l'] + 4.0
+            stacked -= entry['l'] + 4.0 if side is None else 0.0
+            continue
+        row, top, row_tracks, kind = draw_row(layout, f'{name}_row{k}', entry)
+        if side:
+            mirrored = side == 'left'
+        else:
+            mirrored = kind == 'nmos' or kind == 'rppd' and heights[True] <= heights[False] + stacked
         placed.append((row, heights[mirrored], row_tracks, mirrored))
         heights[mirrored] += top + ROW_GAP
 
@@ -358,9 +391,8 @@ def draw_block(layout, name, ports, devices):
             place(cell, row, right, y)
             tracks += [(net, y + ty, right + x1, right + x2, width) for net, ty, x1, x2, width in row_tracks]
 
-    # capacitors above the right rows
-    y = heights[False]
-    for device in caps:
+    # capacitors in the right column
+    for device, y in mims:
         mim = pcell(layout, 'cmim', w=size(device['w']), l=size(device['l']))
         place(cell, mim, right + 0.6, y + 1.0)
         plate = extent(mim, 'TopMetal1').moved(db.DVector(right + 0.6, y + 1.0))
@@ -371,7 +403,6 @@ def draw_block(layout, name, ports, devices):
         box(cell, 'Metal5', xb - 0.35, y + 1.2, right + 0.6, y + 2.8)
         via(cell, xt, plate.top - 0.9, 'Metal3', 'TopMetal1', columns=2, rows=2)
         box(cell, 'TopMetal1', xt - 0.9, plate.top - 1.8, plate.left + 0.5, plate.top)
-        y += device['l'] + 4.0
 
     for net in spined:
         xs, width = position[net]

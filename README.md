@@ -105,27 +105,53 @@ where bias has no layout of its own. The kit's deck only passes or fails LU.b an
 so `make rules` measures them with layout/rules.py on build/layout/ddcc.gds and build/layout/core.gds.
 `make test` and `make drc` run it, and it fails on a violation and on a missing or unreadable file.
 
+The figures below come from the layout drawn from the netlists of commit 6c68086, the follower with
+rppd-degenerated pairs and X stage.
+
 | figure | value | source |
 |---|---|---|
-| ddcc size | 91.6 x 103.2 um, 9,453 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
-| core size | 512.0 x 120.9 um, 61,907 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
-| farthest N+ outside a well from a substrate tie | 17.4 um in ddcc and in the core (LU.b: at most 20) | drawn layout, `make rules` |
+| ddcc size | 161.5 x 172.1 um, 27,792 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
+| core size | 611.6 x 189.8 um, 116,080 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
+| wiring capacitance of ddcc, all nets | 1,180 fF | extracted layout, `signoff run signoff/zapkhn_core.toml --only pex` |
+| wiring capacitance on node a and on X | 104 fF and 37 fF | extracted layout, the same pex run (build/signoff/zapkhn_core/netlists/ddcc.spice) |
+| farthest N+ outside a well from a substrate tie | 13.5 um in ddcc, 14.1 um in the core (LU.b: at most 20) | drawn layout, `make rules` |
 | smallest space beside a wide line | 0.6 um in ddcc and in the core, no violation | drawn layout, `make rules` |
 
-Each DDCC has its four input devices in a common-centroid quad between dummies and its X and Z output
-devices interdigitated. R1 and R2 are interleaved 2 um rppd units between dummies, and the series leads
-of C1 and C2 are drawn beside them. C1 and C2 are equal units in one cap_cmim array, whose count and
-size the script chooses so that both areas come within 0.6 % of the schematic's, inside the 1 % that
-LVS allows. With the present schematic they are 12 and 36 units of 12.86 um square, 0.21 % over and
-0.36 % under.
+Each DDCC is drawn in two columns of rows on either side of a channel of vertical Metal3 spines, with
+its pins at the foot of their spines. X and XS are separate pins, joined by the core's bus, so the
+loop bench can open the follower loop in the extracted ddcc. Its four input devices form a
+common-centroid cross-coupled quad in two rows between dummies, and the degeneration rppd of both
+pairs (xrs1, xrs2) lie side by side between dummies. Each split-tail pair is interdigitated finger by
+finger over two rows, and their source rppd are interleaved in one row between dummies. The mirror
+devices xm7 and xm8 are interdigitated, with xr7 and xr8 interleaved. Each X output device is
+interdigitated with its Z copy (xm13 with xm15, xm14 with xm17), and each output device's rppd is
+interleaved with its copy's. The X output devices sit at the foot of the left column and just above
+their rppd in the right one, near the X pin, and the compensation cap_cmim (xcc) stands directly above
+xm13 and xm15, whose gates are node a, next to the class-AB rows that also carry node a. The floating
+class-AB PMOS xm11 of each DDCC and the replica xm15 of the bias have their body at their source, so
+each stands in a row of its own whose NWell is tapped on that net (node a, n14), at least 3.7 um from
+any other NWell (NW.b1 asks 1.8 um).
+
+An rppd longer than 15 um is drawn as equal units in series. Every joint adds the model's two end
+resistances, about 70 ohm um / w, the same as 0.27 um more body at any width, which the extracted
+netlist carries. In a DC run of the kit's model at typical, outside the sign-off, this raised a
+16.99 um tail rppd split in two by 1.6 % and the 83.3 um xr9 split in six by 1.6 %. A copy and the
+device that it copies are split alike, so their ratio holds.
+
+R1 and R2 are interleaved 2 um rppd units between dummies, and the series leads of C1 and C2 are
+drawn beside them. C1 and C2 are equal units in one cap_cmim array, whose count and size the script
+chooses so that both areas come within 0.6 % of the schematic's, inside the 1 % that LVS allows. With
+the present schematic they are 7 and 14 units of 19.42 um square, 0.31 % over and 0.38 % under.
 
 The ac bench of signoff/zapkhn_core.toml (benches/ac_core.sp) holds the core alone, with its control
 pins tied to their ON levels through 1 kohm, and LP, BP and HP each drive the IN pin of a second section
 built from a core with its own supply, ties and IBIAS. Nothing schematic is simulated, so signoff judges
 the lp_cutoff row on the extracted core. A whole run of that configuration (`signoff run
-signoff/zapkhn_core.toml`, verdict SIGNOFF OPEN) passed DRC, LVS and extraction, caught the planted layout fault, and
-gave the cutoffs below, within 0.01 MHz of the whole circuit in the Results table. The misses stay open
-in signoff/pending.
+signoff/zapkhn_core.toml`, verdict SIGNOFF OPEN) on the circuit before the degenerated follower passed
+DRC, LVS and extraction, caught the planted layout fault, and gave the cutoffs below, within 0.01 MHz of
+the whole circuit in the Results table. It has not been repeated on the present circuit. On the
+present layout, `signoff run signoff/zapkhn_core.toml` with `--only drc`, `--only lvs` and `--only pex`
+each passed, and LVS of the core failed with the planted layout fault applied (C2 one unit short).
 
 | figure | typ | ss | ff | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|

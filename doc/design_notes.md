@@ -393,3 +393,13 @@ wrote (.DELETE_ON_ERROR).
 because sample 10021 of the 30 failed its operating point. gmin and source stepping failed, and the
 transient fallback stopped with 'timestep too small' at node vmid, with every supply branch current
 NaN. The other 29 samples ran. The cause is not traced.
+
+## PMOS with its body off AVDD
+
+The first `make layout` after the follower redesign stopped with "bias: xm15 has its body on n14".
+The script drew every PMOS in rows whose NWell is tapped on AVDD and refused any other body, but the
+floating class-AB PMOS xm11 of ddcc and its replica xm15 in the bias have their body at their source,
+which an AVDD well would have changed. The script now groups PMOS rows by body,
+and a PMOS whose body is not AVDD gets a row of its own whose NWell and ntap carry its body net (node
+a, n14), 3.7 um from the next NWell. A planned row that mixes bodies stops the script. DRC and LVS of
+ddcc and the core then passed (`signoff run signoff/zapkhn_core.toml --only drc`, `--only lvs`).
