@@ -112,7 +112,7 @@ rppd-degenerated pairs and X stage.
 |---|---|---|
 | ddcc size | 161.5 x 172.1 um, 27,792 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
 | core size | 611.6 x 189.8 um, 116,080 um2 | extracted layout, `signoff run signoff/zapkhn_core.toml --only lvs` |
-| wiring capacitance of ddcc, all nets | 1,180 fF | extracted layout, `signoff run signoff/zapkhn_core.toml --only pex` |
+| wiring capacitance of ddcc, all nets | 1,147 fF | extracted layout, `signoff run signoff/zapkhn_core.toml --only pex` |
 | wiring capacitance on node a and on X | 104 fF and 37 fF | extracted layout, the same pex run (build/signoff/zapkhn_core/netlists/ddcc.spice) |
 | farthest N+ outside a well from a substrate tie | 13.5 um in ddcc, 14.1 um in the core (LU.b: at most 20) | drawn layout, `make rules` |
 | smallest space beside a wide line | 0.6 um in ddcc and in the core, no violation | drawn layout, `make rules` |
