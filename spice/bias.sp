@@ -58,6 +58,12 @@ xm24 VBN VBN n24r VSS sg13_hv_nmos w=64u l=2u ng=8
 xr24 n24r n24s VSS rppd w=4u l=27.5u b=0
 xm25 n24s BOOSTH VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 
+* keepers: with BOOST off, each boost diode and copy has its source tied to its gate line,
+* so it is off with no floating node
+xm34 n24s BOOSTL VBN VSS sg13_hv_nmos w=1u l=0.45u
+xm35 n19s BOOSTH VBP AVDD sg13_hv_pmos w=1u l=0.45u
+xm36 n22 BOOSTH VBP AVDD sg13_hv_pmos w=1u l=0.45u
+
 * power-down, IBIAS shunted and every line to its off rail
 xm26 IBIAS ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
 xm27 vbr ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
