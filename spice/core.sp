@@ -2,10 +2,11 @@
 * HP and BP are non-inverting, LP is inverting
 .subckt core IN LP BP HP VMID IBIAS AVDD VSS ENH ENL BOOSTH BOOSTL HOLDH HOLDL
 
-* summer and first integrator: HP = IN - BP + LP, C1 integrates HP/R1
-xu1 IN BP LP HP HP BP AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
+* summer and first integrator: HP = IN - BP + LP, C1 integrates HP/R1, both ddcc sense
+* the integrator nodes bpz and lpz ahead of the series leads
+xu1 IN bpz lpz HP HP bpz AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
 * second integrator: C2 integrates -BP/R2
-xu2 VMID BP VMID x2 x2 LP AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
+xu2 VMID bpz VMID x2 x2 lpz AVDD VSS vbn vbp vbnc vbpc ENH ENL ddcc
 xbias IBIAS vbn vbp vbnc vbpc AVDD VSS ENH ENL BOOSTH BOOSTL bias
 
 * R1 = R2 = 2.5 kohm, each four 2 um units in series, interleaved in the layout
@@ -18,13 +19,14 @@ xr2b r2n1 r2n2 VSS rppd w=2u l=4.565u b=0
 xr2c r2n2 r2n3 VSS rppd w=2u l=4.565u b=0
 xr2d r2n3 VMID VSS rppd w=2u l=4.565u b=0
 
-* C1 3.95 pF and C2 7.95 pF drawn, near 1:2 since the follower lag is small
-* the series rppd (300 ohm each) give each integrator a phase lead of omega r C against the
-* lag that is left at typical
-xrc1 BP c1t VSS rppd w=2u l=2.04u b=0
-xc1 c1t VSS cap_cmim w=51.3u l=51.3u
-xrc2 LP c2t VSS rppd w=2u l=2.04u b=0
-xc2 c2t VSS cap_cmim w=72.8u l=72.8u
+* C1 3.7 pF and C2 7.4 pF drawn, 1:2 from one unit array
+* the series rppd (350 and 300 ohm) give each integrator a phase lead of omega r C against
+* the follower lag that is left at typical; BP and LP are taken at the capacitor plates, so
+* the zeros of the leads stay in the loop and out of the outputs
+xrc1 bpz BP VSS rppd w=2u l=2.43u b=0
+xc1 BP VSS cap_cmim w=49.7u l=49.7u
+xrc2 lpz LP VSS rppd w=2u l=2.04u b=0
+xc2 LP VSS cap_cmim w=70.29u l=70.29u
 
 * HOLD clamps BP and LP to VMID
 xm1 BP HOLDH VMID VSS sg13_hv_nmos w=4u l=0.45u
