@@ -4,10 +4,11 @@ zapkhn R1 R2 C1 C2 and the open HOLD clamps of the core, the kit's devices at th
 vp_hp p_hp 0 dc 1.70
 vp_x2 p_x2 0 dc 1.70
 vp_vmid p_vmid 0 dc 1.60
-vp_bp p_bp 0 dc 1.65 ac 1
-vp_lp p_lp 0 dc 1.65 ac 1
+* the series leads and capacitors, driven from the integrator nodes
+vp_bp p_bpz 0 dc 1.65 ac 1
+vp_lp p_lpz 0 dc 1.65 ac 1
 
-* clamps open
+* clamps open, on the capacitor plates
 vh_bp h_bp 0 dc 1.65 ac 1
 vh_lp h_lp 0 dc 1.65 ac 1
 vh_vmid h_vmid 0 dc 1.65

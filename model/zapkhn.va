@@ -11,7 +11,8 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   // internal states, each a node whose voltage is the state
   electrical y11, y12, y13, y22;
   electrical ix1, ix2;
-  electrical x2, c1t, c2t;
+  // the integrator nodes, ahead of the series leads; BP and LP are the capacitor plates
+  electrical x2, bpz, lpz;
   electrical on_shift, hold_shift, enabled, ramp;
 
   // defaults are the model_wake bench's fit at typ; the model benches fit every corner anew
@@ -50,8 +51,10 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   parameter real c2 = 8.976e-12 from (0:inf);
 
   // wiring of the core, and the open clamps on BP and LP
-  parameter real cwbp = 5.995e-14 from [0:inf);
-  parameter real cwlp = 6.019e-14 from [0:inf);
+  parameter real cwbp = 3e-14 from [0:inf);
+  parameter real cwlp = 3e-14 from [0:inf);
+  parameter real cwbpz = 3e-14 from [0:inf);
+  parameter real cwlpz = 3e-14 from [0:inf);
   parameter real cwhp = 4.015e-14 from [0:inf);
   parameter real cwx2 = 2.543e-14 from [0:inf);
 
@@ -125,13 +128,13 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
     I(hold_rb, vss) <+ (V(hold_rb, vss) - V(dvdd, vss) * smooth(V(hold_shift) - 0.5, 0.05)) / rreadback;
 
     // Y inputs: gate load and the pole of each input
-    // BP carries the Y2 gates of both conveyors
+    // the integrator node of BP carries the Y2 gates of both conveyors
     I(in, vss) <+ cy1 * ddt(V(in, vss));
-    I(bp, vss) <+ 2 * cy2 * ddt(V(bp, vss));
-    I(lp, vss) <+ cy3 * ddt(V(lp, vss));
+    I(bpz, vss) <+ 2 * cy2 * ddt(V(bpz, vss));
+    I(lpz, vss) <+ cy3 * ddt(V(lpz, vss));
     g1 = shape(V(in, vmid), vshape, even);
-    g2 = shape(V(bp, vmid), vshape, even);
-    g3 = shape(V(lp, vmid), vshape, even);
+    g2 = shape(V(bpz, vmid), vshape, even);
+    g3 = shape(V(lpz, vmid), vshape, even);
     I(y11) <+ max(tbeta1, 0) * ddt(V(y11)) + V(y11) - g1 - max(-tbeta1, 0) * ddt(g1);
     I(y12) <+ max(tbeta2, 0) * ddt(V(y12)) + V(y12) - g2 - max(-tbeta2, 0) * ddt(g2);
     I(y13) <+ max(tbeta3, 0) * ddt(V(y13)) + V(y13) - g3 - max(-tbeta3, 0) * ddt(g3);
@@ -146,22 +149,24 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
     I(ix2) <+ lx * ddt(V(ix2)) + rseries * V(ix2) - en * (e2 - V(x2, vmid));
     I(hp, vss) <+ -V(ix1) + cx * ddt(V(hp, vss));
     I(x2, vss) <+ -V(ix2) + cx * ddt(V(x2, vss));
-    I(bp, vss) <+ -alpha0 * en * V(ix1);
-    I(lp, vss) <+ -alpha0 * en * V(ix2);
+    I(bpz, vss) <+ -alpha0 * en * V(ix1);
+    I(lpz, vss) <+ -alpha0 * en * V(ix2);
 
     // Z outputs; R_Z stays in power-down too, as the DC path of BP and LP before the clamps act
-    I(bp, vmid) <+ V(bp, vmid) / rz + cz * ddt(V(bp, vss));
-    I(lp, vmid) <+ V(lp, vmid) / rz + cz * ddt(V(lp, vss));
+    I(bpz, vmid) <+ V(bpz, vmid) / rz + cz * ddt(V(bpz, vss));
+    I(lpz, vmid) <+ V(lpz, vmid) / rz + cz * ddt(V(lpz, vss));
 
     // R and C of the filter; R2 and C2 return the second integrator
     I(hp, vmid) <+ V(hp, vmid) / r1;
     I(x2, vmid) <+ V(x2, vmid) / r2;
-    I(bp, c1t) <+ V(bp, c1t) / rc1;
-    I(c1t, vss) <+ c1 * ddt(V(c1t, vss));
-    I(lp, c2t) <+ V(lp, c2t) / rc2;
-    I(c2t, vss) <+ c2 * ddt(V(c2t, vss));
+    I(bpz, bp) <+ V(bpz, bp) / rc1;
+    I(bp, vss) <+ c1 * ddt(V(bp, vss));
+    I(lpz, lp) <+ V(lpz, lp) / rc2;
+    I(lp, vss) <+ c2 * ddt(V(lp, vss));
     I(bp, vss) <+ cwbp * ddt(V(bp, vss));
     I(lp, vss) <+ cwlp * ddt(V(lp, vss));
+    I(bpz, vss) <+ cwbpz * ddt(V(bpz, vss));
+    I(lpz, vss) <+ cwlpz * ddt(V(lpz, vss));
     I(hp, vss) <+ cwhp * ddt(V(hp, vss));
     I(x2, vss) <+ cwx2 * ddt(V(x2, vss));
 

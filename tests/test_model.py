@@ -11,8 +11,10 @@ CELLS = ROOT / "tests" / "cases" / "model_cells.sp"
 
 def test_wiring_less_the_conveyor_cell():
     wires = model.wiring(CELLS.read_text())
-    assert wires["BP"] == pytest.approx(14.5e-15)
-    assert wires["LP"] == pytest.approx(9.3e-15)
+    assert wires["BP"] == pytest.approx(17e-15)
+    assert wires["LP"] == pytest.approx(10e-15)
+    assert wires["BPZ"] == pytest.approx(9.5e-15)
+    assert wires["LPZ"] == pytest.approx(7.3e-15)
     assert wires["HP"] == pytest.approx(9e-15)
     assert wires["X2"] == pytest.approx(5e-15)
 

@@ -28,11 +28,11 @@ CLAMP = re.compile(r"^\s*x\S+\s.*\bHOLD[HL]\b.*\bsg13_hv_[np]mos\b", re.IGNORECA
 
 # nets of the core that each conveyor pin lands on; its other nets are its own
 CONVEYOR_PINS = [
-    {"Y1": "IN", "Y2": "BP", "Y3": "LP", "X": "HP", "XS": "HP", "Z": "BP"},
-    {"Y1": "VMID", "Y2": "BP", "Y3": "VMID", "X": "X2", "XS": "X2", "Z": "LP"},
+    {"Y1": "IN", "Y2": "BPZ", "Y3": "LPZ", "X": "HP", "XS": "HP", "Z": "BPZ"},
+    {"Y1": "VMID", "Y2": "BPZ", "Y3": "VMID", "X": "X2", "XS": "X2", "Z": "LPZ"},
 ]
 SHARED_NETS = {"AVDD", "VSS", "VBN", "VBP", "VBNC", "VBPC", "ENH", "ENL"}
-WIRED_NETS = ("BP", "LP", "HP", "X2")
+WIRED_NETS = ("BP", "LP", "BPZ", "LPZ", "HP", "X2")
 
 
 class BenchError(RuntimeError):
@@ -113,7 +113,7 @@ def capacitors(lines):
 
 
 def wiring(netlist_text):
-    """Extracted capacitance of the core's BP, LP, HP and X2 beyond what the conveyor cell carries itself.
+    """Extracted capacitance of the core's BP, LP, their integrator nodes, HP and X2 beyond what the conveyor cell carries itself.
 
     A capacitor between two nets counts on both, as if the other net were quiet.
     """
@@ -232,6 +232,8 @@ def fitted(folder, header, netlist, shape):
     terms.update({name: network[name] for name in ("r1", "r2", "rc1", "rc2", "c1", "c2")})
     terms["cwbp"] = wires["BP"] + network["chold_bp"]
     terms["cwlp"] = wires["LP"] + network["chold_lp"]
+    terms["cwbpz"] = wires["BPZ"]
+    terms["cwlpz"] = wires["LPZ"]
     terms["cwhp"] = wires["HP"]
     terms["cwx2"] = wires["X2"]
     (folder / "model_params.sp").write_text(model_line(terms) + "\n")
@@ -256,7 +258,7 @@ def cutoff(folder, header, netlist):
                "lp_f3db_model_mhz": f"{model_f3db / 1e6:.5g}",
                "lp_f3db_core_mhz": f"{transistors / 1e6:.5g}",
                "cx_all_ff": f"{c_all * 1e15:.4g}"}
-    for name in ("cwbp", "cwlp", "cwhp", "cwx2"):
+    for name in ("cwbp", "cwlp", "cwbpz", "cwlpz", "cwhp", "cwx2"):
         figures[f"{name}_ff"] = f"{terms[name] * 1e15:.4g}"
     for name in ("beta1", "beta2", "beta3", "alpha0"):
         figures[name] = f"{terms[name]:.5g}"

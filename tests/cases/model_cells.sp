@@ -14,4 +14,7 @@ Cw4 LP VSS 6e-15
 Cw5 HP VSS 8e-15
 Cw6 x2 VSS 5e-15
 Cw7 HP BP 1e-15
+Cw8 bpz VSS 10e-15
+Cw9 lpz VSS 6e-15
+Cw10 bpz lpz 2e-15
 .ends core
