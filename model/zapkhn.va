@@ -18,45 +18,45 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   // defaults are the model_wake bench's fit at typ; the model benches fit every corner anew
 
   // conveyor terms, fitted from the ddcc benches
-  parameter real beta1 = 1.001;
-  parameter real beta2 = 1.001;
-  parameter real beta3 = 1.001;
+  parameter real beta1 = 0.9982;
+  parameter real beta2 = 0.9983;
+  parameter real beta3 = 0.9982;
   // beta(s) = beta0 / (1 + s tbeta), or beta0 (1 - s tbeta) where the input leads (tbeta < 0)
-  parameter real tbeta1 = -2.095e-10;
-  parameter real tbeta2 = -1.594e-10;
-  parameter real tbeta3 = -2.271e-10;
-  parameter real vshape = 1.738 from (0:inf);
-  parameter real even = 0.02622;
+  parameter real tbeta1 = 6.029e-12;
+  parameter real tbeta2 = 6.309e-11;
+  parameter real tbeta3 = -3.567e-11;
+  parameter real vshape = 2.63 from (0:inf);
+  parameter real even = -0.1343;
   // the follower balances its pairs, G1 (VY1 - VY2) = G2 (VX - VY3), and each G follows its pair's
   // common mode; with VX near VY1 - VY2 + VY3 the two common modes differ by u = VY2 - VY3, and
   // G1/G2 = 1 + kcm u + kcm3 u^3
-  parameter real kcm = 0.02059;
-  parameter real kcm3 = 1.104;
-  parameter real alpha0 = 0.9914;
-  parameter real rx = 74.51 from (0:inf);
-  parameter real lx = 5.695e-06 from (0:inf);
-  parameter real cx = 1.113e-13 from [0:inf);
-  parameter real cy1 = 1.824e-13 from [0:inf);
-  parameter real cy2 = 1.69e-13 from [0:inf);
-  parameter real cy3 = 1.081e-13 from [0:inf);
-  parameter real rz = 2.93e+07 from (0:inf);
-  parameter real cz = 3.319e-14 from [0:inf);
+  parameter real kcm = 0.2907;
+  parameter real kcm3 = -0.004132;
+  parameter real alpha0 = 1.007;
+  parameter real rx = 115.2 from (0:inf);
+  parameter real lx = 5.218e-06 from (0:inf);
+  parameter real cx = 1.325e-13 from [0:inf);
+  parameter real cy1 = 1.484e-13 from [0:inf);
+  parameter real cy2 = 1.203e-13 from [0:inf);
+  parameter real cy3 = 1.296e-13 from [0:inf);
+  parameter real rz = 3.596e+05 from (0:inf);
+  parameter real cz = 7.995e-14 from [0:inf);
 
   // filter network, the kit's values at the corner
   parameter real r1 = 2500 from (0:inf);
   parameter real r2 = 2500 from (0:inf);
-  parameter real rc1 = 190.1 from [0:inf);
-  parameter real rc2 = 216 from [0:inf);
-  parameter real c1 = 2.978e-12 from (0:inf);
-  parameter real c2 = 8.976e-12 from (0:inf);
+  parameter real rc1 = 349 from [0:inf);
+  parameter real rc2 = 298.6 from [0:inf);
+  parameter real c1 = 3.714e-12 from (0:inf);
+  parameter real c2 = 7.423e-12 from (0:inf);
 
   // wiring of the core, and the open clamps on BP and LP
-  parameter real cwbp = 3e-14 from [0:inf);
-  parameter real cwlp = 3e-14 from [0:inf);
-  parameter real cwbpz = 3e-14 from [0:inf);
-  parameter real cwlpz = 3e-14 from [0:inf);
-  parameter real cwhp = 4.015e-14 from [0:inf);
-  parameter real cwx2 = 2.543e-14 from [0:inf);
+  parameter real cwbp = 9.968e-14 from [0:inf);
+  parameter real cwlp = 1.164e-13 from [0:inf);
+  parameter real cwbpz = 4.396e-14 from [0:inf);
+  parameter real cwlpz = 5.451e-14 from [0:inf);
+  parameter real cwhp = 5.488e-14 from [0:inf);
+  parameter real cwx2 = 2.589e-14 from [0:inf);
 
   // control: shifters, wake and clamps
   parameter real tshift = 3e-9 from (0:inf);

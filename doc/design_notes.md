@@ -132,30 +132,45 @@ remaining lever.
 
 ## Hand calculation at the corners
 
-The table sets first-order estimates beside the ddcc_v, ddcc_i and loop benches of the extracted ddcc
-at each corner. The follower lag at f0 is estimated as atan(f0 / f_u) from the loop bench's crossover
-f_u, and the alpha lead as omega R C_X with R = 2.5 kohm and C_X from the ddcc_i bench. The net lag of
-each integrator is the bench's beta lag less its alpha lead. The two series leads add omega r C of
-2.3 and 7.9 degrees (190 and 216 ohm with the drawn 2.97 and 8.96 pF), 10.2 degrees in all, the same
-at every corner because r and R are both rppd. Q is then estimated as Q_p / (1 - Q_p phi), with phi the
-sum of both integrators' net lag less the leads and Q_p = 0.617 from the capacitors with the Y gates and
-wiring that load them. Bench figures come from `signoff sim signoff/zapkhn.toml ddcc_v ddcc_i --corner
-typ,ss,ss_hot,ff,ff_cold` and `signoff sim signoff/zapkhn.toml ac loop` (attempt 6 of the follower
-record), with the core and ddcc extracted.
+The figures of this section are those of the degenerated follower (attempt 11 of
+doc/records/follower_attempts.md), from `signoff sim signoff/zapkhn.toml loop ddcc_v ddcc_i --corner
+typ,ss,ff,ss_hot,ff_cold` with the core and the ddcc extracted, in a scratch copy of commit 062369d.
+f0 is the typical 11.25 MHz scaled by the corner's rppd sheet resistance and cap_cmim area
+capacitance, as the ddcc benches take it. The hand lag is atan(f0 / f_u) from the loop bench's
+crossover; the bench's beta lag is smaller, because its crossover lies below the gain-bandwidth
+product by the loop's own second pole. Each integrator's phase is beta and alpha together at f0,
+before the lead of its series rppd.
 
-| corner | f_u (MHz) | lag, hand | lag, ddcc_v | C_X (fF) | lead, hand | lead, ddcc_i | net lag | phi (deg) | Q, hand | Q, ac |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 75.0 | 8.5 | 8.4 | 331 | 3.3 | 3.0 | 5.5 | +0.8 | 0.623 | 0.680 |
-| ss | 87.4 | 7.3 | 7.2 | 324 | 3.3 | 3.4 | 3.8 | -2.6 | 0.600 | 0.649 |
-| ss_hot | 56.7 | 11.2 | 12.2 | 327 | 3.3 | 2.5 | 9.7 | +9.2 | 0.685 | 0.793 |
-| ff | 63.5 | 10.0 | 10.3 | 337 | 3.4 | 2.6 | 7.7 | +5.2 | 0.654 | 0.745 |
-| ff_cold | 96.5 | 6.7 | 6.0 | 333 | 3.4 | 3.5 | 2.5 | -5.1 | 0.585 | 0.636 |
+| corner | f_u (MHz) | f0 (MHz) | f_u / f0 | lag, hand (deg) | beta lag, ddcc_v (deg) | alpha lead, ddcc_i (deg) | integrator 1 (deg) | integrator 2 (deg) | margin, U1 (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 64.6 | 11.25 | 5.74 | 9.9 | 8.1 | 3.05 | -5.10 | -6.21 | 56.4 |
+| ss | 67.4 | 9.30 | 7.25 | 7.9 | 6.7 | 2.75 | -3.99 | -4.99 | 56.4 |
+| ss_hot | 64.3 | 13.89 | 4.63 | 12.2 | 10.0 | 3.42 | -6.63 | -7.87 | 55.3 |
+| ff | 65.4 | 13.89 | 4.71 | 12.0 | 9.9 | 3.43 | -6.51 | -7.76 | 58.4 |
+| ff_cold | 64.6 | 9.30 | 6.95 | 8.2 | 6.6 | 2.74 | -3.93 | -4.92 | 56.4 |
 
-The lag follows f0 / f_u within a degree, and the lead within 0.8 degrees. The estimate of Q is 8 to
-9 % low at the cold corners and typ and 14 to 16 % low at the hot ones. The first-order formula
-leaves out the Y2 coupling of the first pairing and the frequency dependence of the bootstrapped Y3
-gate, which the ac bench carries. The net lag per integrator spans 2.5 to 9.7 degrees against the 3
-degrees, within 1 degree of typ, of the budget, which is the spread described above.
+zapkhn.handcalc sets the typical operating point beside these benches: it gives a gain-bandwidth
+product of 179 MHz and C_Y of 99 fF where the loop bench's crossover is 64.6 MHz and the ddcc_v bench
+reads 149 fF, because it counts neither the wiring of node a and X nor the loop's second pole.
+
+## Follower crossover against f0
+
+With the pairs and the X stage degenerated, the crossover holds within 64 to 68 MHz over the five
+corners, where the first follower spread from 57 to 97 MHz. It does not rise with f0, though, so
+f_u / f0 spans 4.6 to 7.3 and the phase of each integrator about 1.2 degrees on the cold side and 1.5
+to 1.7 degrees on the hot side of its typical value, against the +-1 degree of the plan. Three terms
+hold the crossover to the transistors rather than to rppd and cap_cmim. The 150 fF cap_cmim at node a
+is less than half of that node's capacitance; the rest is the gates of the X stage and its copies,
+the input and mirror drains, the class-AB pair and, in the drawn ddcc, 104 fF of wiring, none of
+which follows the cap_cmim corner. gm Rs/2 of the input devices is 3.6 at typ and about 3 at 85 C,
+and gm Ro of the X devices 2 to 3, so the MOS part of each transconductance still falls by 5 to 8 %
+at 85 C, where the bcs passives raise f0 by 23 %. And the X node's pole with the next section's Y1
+gate (C_X of 300 fF with R) and the mirror's doublet hold the crossover near 65 MHz for 55 degrees of
+margin. A larger cap_cmim makes the crossover follow f0 more closely, but at this supply current each
+step of it lengthens the lag at f0 by more than it narrows the spread (12 um gave -1.5 to +1.3 degrees
+in the scratch deck), and more current buys little: 160 uA in place of 135 uA per input device took
+the hot side from 1.7 to 1.5 degrees. The remaining spread is inside the rows: the ac bench gives Q
+0.724 to 0.766 and a response error of at most 0.96 dB on the extracted core.
 
 ## Level shifter power-up state
 
@@ -217,13 +232,6 @@ In the whole sign-off run with the core extracted (typ, doc/wake_typ.png), LP st
 open, so the 4/0.45 um and 8/0.45 um clamps do not hold LP against the Z currents of the boost's end.
 It costs no row (LP is 0.033 % from final at READY), but it is the first place to look if the pause
 is shortened.
-
-## Open at the corners
-
-The final sizes leave loop_pm open at ff_cold, lp_cutoff and the response row open at several corners,
-each from the spread of the follower lag with temperature and, for the response row, the Y2 coupling
-above. The attempts and their figures are in doc/records/follower_attempts.md, and the open rows with
-the figures of the whole sign-off run in signoff/pending.
 
 ## TopMetal1 step at the compensation capacitor
 
@@ -403,3 +411,48 @@ which an AVDD well would have changed. The script now groups PMOS rows by body,
 and a PMOS whose body is not AVDD gets a row of its own whose NWell and ntap carry its body net (node
 a, n14), 3.7 um from the next NWell. A planned row that mixes bodies stops the script. DRC and LVS of
 ddcc and the core then passed (`signoff run signoff/zapkhn_core.toml --only drc`, `--only lvs`).
+
+## Floating class-AB PMOS in the common well
+
+In the first sizes of the degenerated follower the floating class-AB PMOS sat in the well at AVDD with
+its source at node a, 1.3 V below its body. At ss, -40 C its threshold rose so far that VBPC fell to
+0.16 V, the bias branch that makes it lost its headroom, and the class-AB pair split 26 to 3 uA, so the
+NMOS half of the X stage followed node a by a gain of 0.24 to 0.66 over the corners. The floating PMOS
+of each ddcc and its replica in the bias now sit in wells of their own, tied to their sources, and the
+pair splits 5 to 9 uA a side at every corner.
+
+## Boost nodes floating in the extracted core
+
+With BOOST low, the source of each boost diode and of the VBN boost copy was reached only through its
+rppd and an open switch. The schematic core still converged, but the extracted one, whose rppd are
+drawn as several units in series, stopped gmin and source stepping at typ in every bench that held a
+drawn core, and the transient fallback took over. A 1/0.45 um keeper on each of the three islands now
+ties it to its gate line while BOOST is off, so the device is off with no floating node, and every
+bench but wake converges by gmin stepping at every corner.
+
+## Sparse solver on four extracted cores
+
+The ac, iq, thd, mc and wake benches hold the device under test and three load sections, each with a
+drawn core. With the Sparse solver, one operating point at ss ran for more than 15 minutes in dynamic
+gmin stepping, while one core alone took 7 s and two, three and four cores took 69 s, 188 s and over
+900 s: the factor time grew much faster than the circuit. With KLU the same four-core operating point
+took 14 s and gave the same node voltages, and the ac bench at typ the same figures to four digits.
+Both configurations select KLU. The noise deck returns to Sparse, because ngspice has no .noise with
+KLU; it runs at typ only, where it takes several minutes.
+
+## Series leads raised the outputs above f0
+
+With BP and LP taken at the integrator nodes, the zeros of the series leads (at 1/(2 pi r C)) lifted LP
+by up to 3 dB and BP by about 1 dB near 40 MHz on the extracted core, and the response error reached
+1.1 to 1.9 dB. Moving the lead between the two integrators traded BP against LP and HP errors without
+going below 1 dB. BP and LP are now taken at the capacitor plates, while both conveyors still sense
+the integrator nodes ahead of the leads, so the leads still correct the loop and the outputs carry no
+zero. The same leads then gave 0.64 to 1.07 dB, and with the inputs at 160 uA 0.61 to 0.96 dB.
+
+## Operating point of the wake bench
+
+Every bench converges by gmin stepping at every corner except wake, which starts from power-down:
+there the pair sources, the tails' rppd and the boost islands are held only by leakage, and gmin and
+source stepping fail at all five corners, also with the bridges' undefined level set to 0 in a
+trial run. The wake bench therefore keeps the transient fallback in 10 ns steps, which finds the
+powered-down state in a few seconds.

@@ -14,12 +14,12 @@ THD in dBc on the model, by input amplitude and frequency.
 
 | input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| 100 | -54.5 | -54.5 | -54.5 | -54.7 | -55.4 | -63.2 |
-| 200 | -47.5 | -47.5 | -47.6 | -47.7 | -48.4 | -55.9 |
-| 300 | -42.7 | -42.7 | -42.7 | -42.8 | -43.5 | -50.7 |
-| 400 | -38.6 | -38.6 | -38.6 | -38.7 | -39.3 | -46.3 |
-| 500 | -34.9 | -34.9 | -35.0 | -35.1 | -35.6 | -42.4 |
-| 600 | -31.6 | -31.6 | -31.6 | -31.7 | -32.2 | -39.0 |
+| 100 | -65.0 | -65.1 | -65.3 | -66.1 | -71.0 | -58.5 |
+| 200 | -59.0 | -59.1 | -59.3 | -60.1 | -64.8 | -52.4 |
+| 300 | -55.5 | -55.6 | -55.8 | -56.6 | -61.0 | -48.9 |
+| 400 | -53.1 | -53.1 | -53.3 | -54.1 | -58.1 | -46.3 |
+| 500 | -51.2 | -51.2 | -51.4 | -52.1 | -55.7 | -44.3 |
+| 600 | -49.7 | -49.7 | -49.9 | -50.6 | -53.6 | -42.6 |
 
 ## BP THD at typ
 
@@ -27,12 +27,12 @@ THD in dBc on the model, by input amplitude and frequency.
 
 | input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| 100 | -48.4 | -48.4 | -48.5 | -48.6 | -49.1 | -53.6 |
-| 200 | -41.5 | -41.5 | -41.5 | -41.6 | -42.1 | -46.6 |
-| 300 | -36.6 | -36.6 | -36.6 | -36.7 | -37.2 | -41.6 |
-| 400 | -32.4 | -32.4 | -32.5 | -32.6 | -33.0 | -37.4 |
-| 500 | -28.7 | -28.7 | -28.7 | -28.8 | -29.2 | -33.7 |
-| 600 | -25.3 | -25.3 | -25.3 | -25.4 | -25.8 | -30.4 |
+| 100 | -60.2 | -59.6 | -59.3 | -59.0 | -58.1 | -56.7 |
+| 200 | -54.2 | -53.6 | -53.3 | -52.9 | -51.9 | -50.6 |
+| 300 | -50.7 | -50.1 | -49.8 | -49.3 | -48.2 | -46.9 |
+| 400 | -48.2 | -47.6 | -47.3 | -46.8 | -45.5 | -44.2 |
+| 500 | -46.4 | -45.7 | -45.4 | -44.8 | -43.3 | -42.0 |
+| 600 | -44.9 | -44.2 | -43.8 | -43.1 | -41.3 | -40.1 |
 
 ## HP THD at typ
 
@@ -40,22 +40,22 @@ THD in dBc on the model, by input amplitude and frequency.
 
 | input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| 100 | -42.4 | -42.4 | -42.5 | -42.6 | -43.1 | -47.6 |
-| 200 | -35.4 | -35.4 | -35.5 | -35.6 | -36.0 | -40.5 |
-| 300 | -30.4 | -30.4 | -30.4 | -30.5 | -31.0 | -35.4 |
-| 400 | -26.0 | -26.0 | -26.0 | -26.1 | -26.6 | -31.1 |
-| 500 | -22.0 | -22.0 | -22.0 | -22.1 | -22.7 | -27.3 |
-| 600 | -18.3 | -18.3 | -18.3 | -18.5 | -19.1 | -23.9 |
+| 100 | -56.3 | -54.3 | -53.4 | -53.0 | -52.0 | -50.7 |
+| 200 | -50.3 | -48.3 | -47.4 | -46.9 | -45.7 | -44.4 |
+| 300 | -46.8 | -44.8 | -43.8 | -43.2 | -41.8 | -40.6 |
+| 400 | -44.4 | -42.3 | -41.3 | -40.6 | -38.8 | -37.7 |
+| 500 | -42.5 | -40.5 | -39.4 | -38.4 | -36.4 | -35.3 |
+| 600 | -41.0 | -38.9 | -37.8 | -36.6 | -34.2 | -33.3 |
 
 Output amplitude in mVpp on the model at typ with 400 mVpp in:
 
 | output | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| LP | 400.2 | 400.2 | 399.9 | 398.9 | 395.1 | 367.6 |
-| BP | 6.103 | 12.2 | 30.49 | 60.83 | 120.5 | 279.9 |
-| HP | 0.03472 | 0.1389 | 0.8673 | 3.46 | 13.7 | 79.3 |
+| LP | 397.1 | 397.1 | 397.1 | 397 | 396.6 | 387.1 |
+| BP | 5.909 | 10.72 | 25.98 | 51.71 | 103.2 | 251.6 |
+| HP | 0.05707 | 0.1626 | 0.8954 | 3.51 | 13.95 | 84.65 |
 
-At 1 MHz and 400 mVpp BP reads 6.2 dB and HP 12.6 dB above LP. Below f0 they follow the first and second derivative of LP, which raise its second harmonic by 6 and 12 dB against the fundamental. Far below f0 both outputs are small, so their THD is taken against a small fundamental.
+At 1 MHz and 400 mVpp BP reads 7.3 dB and HP 13.5 dB above LP. Below f0 they follow the first and second derivative of LP, which raise its second harmonic by 6 and 12 dB against the fundamental. Far below f0 both outputs are small, so their THD is taken against a small fundamental.
 
 ![LP THD against input amplitude at typ, Verilog-A model and transistors](../sweep_thd.png)
 
@@ -63,60 +63,60 @@ At 1 MHz and 400 mVpp BP reads 6.2 dB and HP 12.6 dB above LP. Below f0 they fol
 
 | corner | model LP THD at 1 MHz, 400 mVpp (dBc) |
 |---|---|
-| typ | -38.73 |
-| ss | -37.98 |
-| ff | -39.41 |
-| ss_hot | -40.04 |
-| ff_cold | -37.20 |
+| typ | -54.08 |
+| ss | -58.05 |
+| ff | -51.67 |
+| ss_hot | -52.88 |
+| ff_cold | -55.77 |
 
-The highest is ff_cold, where the whole sweep was repeated below.
+The highest is ff, where the whole sweep was repeated below.
 
-## LP THD at ff_cold
-
-THD in dBc on the model, by input amplitude and frequency.
-
-| input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
-|---|---|---|---|---|---|---|
-| 100 | -54.4 | -54.4 | -54.4 | -54.6 | -55.4 | -63.3 |
-| 200 | -47.0 | -47.0 | -47.1 | -47.2 | -48.0 | -56.4 |
-| 300 | -41.6 | -41.6 | -41.7 | -41.8 | -42.5 | -51.5 |
-| 400 | -37.0 | -37.0 | -37.1 | -37.2 | -37.9 | -47.4 |
-| 500 | -32.9 | -32.9 | -33.0 | -33.1 | -33.9 | -43.8 |
-| 600 | -29.2 | -29.2 | -29.3 | -29.4 | -30.2 | -40.6 |
-
-## BP THD at ff_cold
+## LP THD at ff
 
 THD in dBc on the model, by input amplitude and frequency.
 
 | input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| 100 | -48.3 | -48.3 | -48.4 | -48.5 | -49.2 | -55.5 |
-| 200 | -41.0 | -41.0 | -41.0 | -41.1 | -41.8 | -48.1 |
-| 300 | -35.5 | -35.5 | -35.5 | -35.7 | -36.3 | -42.8 |
-| 400 | -30.8 | -30.8 | -30.8 | -31.0 | -31.6 | -38.4 |
-| 500 | -26.6 | -26.6 | -26.7 | -26.8 | -27.5 | -34.5 |
-| 600 | -22.8 | -22.8 | -22.8 | -23.0 | -23.8 | -31.0 |
+| 100 | -63.1 | -63.1 | -63.2 | -63.7 | -66.1 | -62.9 |
+| 200 | -57.1 | -57.1 | -57.2 | -57.7 | -60.1 | -56.8 |
+| 300 | -53.6 | -53.6 | -53.7 | -54.2 | -56.5 | -53.3 |
+| 400 | -51.1 | -51.1 | -51.2 | -51.7 | -54.0 | -50.7 |
+| 500 | -49.1 | -49.1 | -49.3 | -49.7 | -52.0 | -48.7 |
+| 600 | -47.5 | -47.6 | -47.7 | -48.1 | -50.4 | -47.1 |
 
-## HP THD at ff_cold
+## BP THD at ff
 
 THD in dBc on the model, by input amplitude and frequency.
 
 | input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| 100 | -42.3 | -42.3 | -42.4 | -42.5 | -43.2 | -49.4 |
-| 200 | -34.8 | -34.8 | -34.9 | -35.0 | -35.6 | -41.9 |
-| 300 | -29.1 | -29.1 | -29.2 | -29.3 | -29.9 | -36.4 |
-| 400 | -24.1 | -24.1 | -24.2 | -24.3 | -25.1 | -31.8 |
-| 500 | -19.6 | -19.6 | -19.7 | -19.9 | -20.8 | -27.8 |
-| 600 | -15.5 | -15.5 | -15.6 | -15.9 | -17.0 | -24.4 |
+| 100 | -58.4 | -57.6 | -57.3 | -57.2 | -56.8 | -55.6 |
+| 200 | -52.3 | -51.6 | -51.3 | -51.2 | -50.7 | -49.6 |
+| 300 | -48.8 | -48.1 | -47.8 | -47.6 | -47.2 | -46.0 |
+| 400 | -46.3 | -45.6 | -45.3 | -45.1 | -44.6 | -43.4 |
+| 500 | -44.4 | -43.6 | -43.4 | -43.2 | -42.6 | -41.4 |
+| 600 | -42.8 | -42.1 | -41.8 | -41.5 | -40.9 | -39.7 |
 
-Output amplitude in mVpp on the model at ff_cold with 400 mVpp in:
+## HP THD at ff
+
+THD in dBc on the model, by input amplitude and frequency.
+
+| input (mVpp) | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
+|---|---|---|---|---|---|---|
+| 100 | -54.7 | -52.5 | -51.5 | -51.2 | -50.8 | -49.6 |
+| 200 | -48.7 | -46.5 | -45.5 | -45.2 | -44.7 | -43.6 |
+| 300 | -45.2 | -43.0 | -42.0 | -41.7 | -41.1 | -39.9 |
+| 400 | -42.7 | -40.5 | -39.5 | -39.1 | -38.5 | -37.3 |
+| 500 | -40.7 | -38.5 | -37.5 | -37.1 | -36.4 | -35.2 |
+| 600 | -39.2 | -36.9 | -35.9 | -35.5 | -34.7 | -33.4 |
+
+Output amplitude in mVpp on the model at ff with 400 mVpp in:
 
 | output | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| LP | 400.3 | 400.2 | 399.7 | 398 | 391.1 | 343.9 |
-| BP | 7.231 | 14.46 | 36.1 | 71.89 | 141.3 | 310.2 |
-| HP | 0.04866 | 0.1946 | 1.214 | 4.836 | 18.99 | 103.8 |
+| LP | 397.3 | 397.3 | 397.3 | 397.4 | 397.4 | 394.8 |
+| BP | 5.052 | 8.993 | 21.64 | 43.04 | 85.97 | 213.4 |
+| HP | 0.04298 | 0.1166 | 0.6263 | 2.445 | 9.719 | 60.08 |
 
 ## Transistor points
 
@@ -124,27 +124,27 @@ THD in dBc.
 
 | corner | frequency (MHz) | input (mVpp) | LP model | LP transistors | BP model | BP transistors | HP model | HP transistors |
 |---|---|---|---|---|---|---|---|---|
-| typ | 1 | 400 | -38.7 | -39.0 | -32.6 | -31.3 | -26.1 | -25.0 |
-| typ | 1 | 200 | -47.7 | -47.8 | -41.6 | -39.6 | -35.6 | -33.5 |
-| typ | 1 | 600 | -31.7 | -29.2 | -25.4 | -21.7 | -18.5 | -13.2 |
-| typ | 5 | 400 | -46.3 | -39.6 | -37.4 | -35.4 | -31.1 | -28.1 |
-| ff_cold | 1 | 400 | -37.2 | -37.8 | -31.0 | -30.2 | -24.3 | -23.6 |
+| typ | 1 | 400 | -54.1 | -55.0 | -46.8 | -45.5 | -40.6 | -39.5 |
+| typ | 1 | 200 | -60.1 | -60.8 | -52.9 | -51.5 | -46.9 | -45.4 |
+| typ | 1 | 600 | -50.6 | -51.8 | -43.1 | -42.3 | -36.6 | -36.1 |
+| typ | 5 | 400 | -46.3 | -39.3 | -44.2 | -37.1 | -37.7 | -31.0 |
+| ff | 1 | 400 | -51.7 | -52.1 | -45.1 | -44.0 | -39.1 | -37.9 |
 
 ## Model against transistors
 
-At typ, 1 MHz and 400 mVpp the model gives an LP THD of -38.73 dBc and the transistors -39.04 dBc, so the model reads 0.3 dB high. The second harmonic dominates both (model H2 -38.8, H3 -65.0, transistors H2 -39.1, H3 -74.5, in dBc). At the other transistor points the model reads 0.0 dB high at typ, 1 MHz and 200 mVpp, 2.5 dB low at typ, 1 MHz and 600 mVpp, 6.7 dB low at typ, 5 MHz and 400 mVpp and 0.6 dB high at ff_cold, 1 MHz and 400 mVpp.
+At typ, 1 MHz and 400 mVpp the model gives an LP THD of -54.08 dBc and the transistors -54.96 dBc, so the model reads 0.9 dB high. The second harmonic dominates both (model H2 -54.2, H3 -69.5, transistors H2 -55.0, H3 -100.6, in dBc). At the other transistor points the model reads 0.7 dB high at typ, 1 MHz and 200 mVpp, 1.3 dB high at typ, 1 MHz and 600 mVpp, 7.0 dB low at typ, 5 MHz and 400 mVpp and 0.4 dB high at ff, 1 MHz and 400 mVpp.
 
-Well below f0 the integrators hold HP near VMID, so U1 forces its Y1 and Y3 terms to cancel while IN and LP swing in antiphase, and the even part of that sum sets the LP second harmonic. In the conveyor the Y1/Y2 and Y3/XS pairs then move their common modes in opposite directions, and the ratio of their transconductances follows. The model carries each input's own shape, fitted to a DC sweep of Y1 alone, and that ratio as kcm and kcm3, fitted over +-0.2 V to a DC sweep of Y1 with Y3 in antiphase (benches/model_dc.sp on the extracted ddcc, in the model_wake bench). X of the antiphase sweep against Y1, over the gain of Y1 alone, is the error that LP must take on to cancel it, so driving that curve with the input sine predicts the LP harmonics below f0. The model's U1 terms give its own curve in the same way. Over +-0.2 V the square term of the curve is 0.1107 per volt on transistors and 0.1106 on the model (typ, kcm 0.02059 per volt, kcm3 1.104 per cubic volt).
+Well below f0 the integrators hold HP near VMID, so U1 forces its Y1 and Y3 terms to cancel while IN and LP swing in antiphase, and the even part of that sum sets the LP second harmonic. In the conveyor the Y1/Y2 and Y3/XS pairs then move their common modes in opposite directions, and the ratio of their transconductances follows. The model carries each input's own shape, fitted to a DC sweep of Y1 alone, and that ratio as kcm and kcm3, fitted over +-0.2 V to a DC sweep of Y1 with Y3 in antiphase (benches/model_dc.sp on the extracted ddcc, in the model_wake bench). X of the antiphase sweep against Y1, over the gain of Y1 alone, is the error that LP must take on to cancel it, so driving that curve with the input sine predicts the LP harmonics below f0. The model's U1 terms give its own curve in the same way. Over +-0.2 V the square term of the curve is 0.0223 per volt on transistors and 0.0222 on the model (typ, kcm 0.2907 per volt, kcm3 -0.004132 per cubic volt).
 
 | input at 1 MHz (mVpp) | LP H2 predicted, transistors | LP H2 simulated, transistors | LP H2 predicted, model | LP H2 simulated, model |
 |---|---|---|---|---|
-| 200 | -47.4 | -47.8 | -47.6 | -47.7 |
-| 400 | -38.7 | -39.1 | -38.7 | -38.8 |
-| 600 | -29.0 | -29.5 | -32.0 | -31.8 |
+| 200 | -59.0 | -60.8 | -59.0 | -60.1 |
+| 400 | -53.1 | -55.0 | -53.1 | -54.2 |
+| 600 | -49.8 | -51.8 | -49.8 | -50.9 |
 
 Harmonics are in dBc.
 
-The DC curves predict every simulated second harmonic at 1 MHz within 0.5 dB. The fit spans the linear input range (+-0.2 V), and the transistors' curve beyond it is not fitted. At 5 MHz BP and HP are no longer small against LP, so the DC curve does not apply there, and the gap at that point was not traced.
+The DC curves predict every simulated second harmonic at 1 MHz within 2.0 dB. The fit spans the linear input range (+-0.2 V), and the transistors' curve beyond it is not fitted. At 5 MHz BP and HP are no longer small against LP, so the DC curve does not apply there, and the gap at that point was not traced.
 
 ## Failures
 
@@ -154,38 +154,30 @@ The model points worse than -40 dBc are given below by their input amplitudes in
 
 | corner | output | 0.1 MHz | 0.2 MHz | 0.5 MHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|
-| typ | LP | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 600 |
-| typ | BP | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 400, 500, 600 |
-| typ | HP | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 300, 400, 500, 600 |
-| ff_cold | LP | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | none |
-| ff_cold | BP | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 300, 400, 500, 600 | 400, 500, 600 |
-| ff_cold | HP | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 200, 300, 400, 500, 600 | 300, 400, 500, 600 |
+| typ | LP | none | none | none | none | none | none |
+| typ | BP | none | none | none | none | none | none |
+| typ | HP | none | 600 | 500, 600 | 500, 600 | 400, 500, 600 | 400, 500, 600 |
+| ff | LP | none | none | none | none | none | none |
+| ff | BP | none | none | none | none | none | 600 |
+| ff | HP | 600 | 500, 600 | 400, 500, 600 | 400, 500, 600 | 400, 500, 600 | 300, 400, 500, 600 |
 
 Transistor points worse than -40 dBc:
 
-- LP at typ, 1 MHz and 400 mVpp (-39.0 dBc)
-- BP at typ, 1 MHz and 400 mVpp (-31.3 dBc)
-- HP at typ, 1 MHz and 400 mVpp (-25.0 dBc)
-- BP at typ, 1 MHz and 200 mVpp (-39.6 dBc)
-- HP at typ, 1 MHz and 200 mVpp (-33.5 dBc)
-- LP at typ, 1 MHz and 600 mVpp (-29.2 dBc)
-- BP at typ, 1 MHz and 600 mVpp (-21.7 dBc)
-- HP at typ, 1 MHz and 600 mVpp (-13.2 dBc)
-- LP at typ, 5 MHz and 400 mVpp (-39.6 dBc)
-- BP at typ, 5 MHz and 400 mVpp (-35.4 dBc)
-- HP at typ, 5 MHz and 400 mVpp (-28.1 dBc)
-- LP at ff_cold, 1 MHz and 400 mVpp (-37.8 dBc)
-- BP at ff_cold, 1 MHz and 400 mVpp (-30.2 dBc)
-- HP at ff_cold, 1 MHz and 400 mVpp (-23.6 dBc)
+- HP at typ, 1 MHz and 400 mVpp (-39.5 dBc)
+- HP at typ, 1 MHz and 600 mVpp (-36.1 dBc)
+- LP at typ, 5 MHz and 400 mVpp (-39.3 dBc)
+- BP at typ, 5 MHz and 400 mVpp (-37.1 dBc)
+- HP at typ, 5 MHz and 400 mVpp (-31.0 dBc)
+- HP at ff, 1 MHz and 400 mVpp (-37.9 dBc)
 
 ## Run times
 
 | step | wall time (s) |
 |---|---|
-| model bench at five corners | 164 |
-| model points | 85 |
-| thd bench at typ, transistors | 83 |
-| thd bench at ff_cold, transistors | 646 |
-| transistors, 1 MHz, 200 mVpp | 82 |
-| transistors, 1 MHz, 600 mVpp | 80 |
-| transistors, 5 MHz, 400 mVpp | 91 |
+| model bench at five corners | 126 |
+| model points | 93 |
+| thd bench at typ, transistors | 79 |
+| thd bench at ff, transistors | 78 |
+| transistors, 1 MHz, 200 mVpp | 71 |
+| transistors, 1 MHz, 600 mVpp | 76 |
+| transistors, 5 MHz, 400 mVpp | 108 |
