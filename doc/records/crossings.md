@@ -1,6 +1,57 @@
 # Filter crossings
 
-The ddcc, the whole filter and the bias were run with `signoff sim` (ngspice 45, the corner models of ihp-sg13g2) at conditions between and beyond the five corners of signoff/zapkhn.toml. The core and the ddcc are simulated from the netlists that signoff extracts from build/layout/core.gds and build/layout/ddcc.gds, as written by `make layout`, with wiring capacitance only. The bias inside the core is extracted with it. The lone bias of the ddcc_v bench, the level shifters, the readback gates of the top cell and the stdcell drivers of the benches come from their schematics, which is why signoff labels every row below "on the schematic". No figure comes from the Verilog-A model, which is not built. Each run was made once, outside CI.
+The ddcc, the whole filter and the bias were run with `signoff sim` (ngspice 45, the corner models of
+ihp-sg13g2) at conditions between and beyond the five corners of signoff/zapkhn.toml. The core and the
+ddcc are simulated from the netlists that signoff extracts from build/layout/core.gds and
+build/layout/ddcc.gds, with wiring capacitance only, and the level shifters, the readback gates and
+the drivers from their schematics. Each run was made once, outside CI, in a scratch copy of commit
+062369d. No figure comes from the Verilog-A model.
+
+## Degenerated follower
+
+The scratch copy had a configuration signoff/crossings.toml (not committed): signoff/zapkhn.toml with
+its limits file extended by two corners, tt_wcs and tt_bcs (tt transistors, 3.3 V, 27 C, DVDD 1.2 V,
+res, cap and hbt at wcs or at bcs), and with the benches dc_in (benches/dc_in.sp) and wake_en_early
+(benches/wake_en_early.sp) listed.
+
+| Item | Command |
+|---|---|
+| ff, 3.0 V, 85 C | `signoff sim signoff/zapkhn.toml ddcc_i ac iq loop --corner ff --at vdd=3.0 -j 3` |
+| tt, wcs and bcs passives | `signoff sim signoff/crossings.toml ddcc_i ac iq loop --corner tt_wcs,tt_bcs -j 3` |
+| DC sweep at ss | `signoff sim signoff/crossings.toml dc_in --corner ss -j 1` |
+| EN before AVDD | `signoff sim signoff/crossings.toml wake_en_early --corner typ -j 1`, then `python3 -m zapkhn.post wake` on its run folder |
+
+| Bench | Figure | Row, limit | ff, 3.0 V, 85 C, bcs | tt, 27 C, wcs | tt, 27 C, bcs |
+|---|---|---|---|---|---|
+| ac | lp_f3db_mhz | lp_cutoff, 8 to 14.5 | 13.658, pass | 8.940, pass | 13.635, pass |
+| ac | bp_q | bp_q, 0.60 to 0.85 | 0.765, pass | 0.728, pass | 0.758, pass |
+| ac | lp_gain_100k_db | lp_gain_100k, -0.5 to 0.5 | -0.067, pass | -0.066, pass | -0.061, pass |
+| ac | bp_f0_mhz | f0_typ (typ row), 10.7 to 11.8 | 13.16, outside | 8.966, outside | 13.235, outside |
+| ac | response_error_db | response, at most 1.0 | 0.774, pass | 0.714, pass | 0.575, pass |
+| loop | phase_margin_deg | loop_pm, at least 45 | 57.4, pass | 55.9, pass | 57.0, pass |
+| loop | unity1_mhz | none | 64.8 | 60.7 | 68.9 |
+| ddcc_i | integrator1_deg, integrator2_deg | none | -6.57, -7.84 | -4.39, -5.40 | -6.05, -7.29 |
+| iq | avdd_ma | active_current (typ row), at most 2.4 | 1.980, pass | 1.952, pass | 1.967, pass |
+
+Every row holds at the three crossings. The integrators' phase follows the passives as at the five
+corners: with wcs passives at 27 C it lies 0.7 to 0.8 degrees on the cold side of typ, with bcs
+passives 1.0 to 1.1 degrees on the hot side, and at ff with AVDD at 3.0 V as at ff.
+
+DC sweep of IN over VMID +- 0.3 V in 5 mV steps at ss (3.0 V, -40 C, wcs passives): LP follows with a
+gain of -0.992 and stays within 0.97 mV of its straight line over the whole sweep (296.8 mV at
+VMID - 0.3 V, -298.6 mV at VMID + 0.3 V), BP within 2.7 mV and HP within 0.02 mV of VMID. The
+degenerated pairs no longer switch inside the sweep. The operating point went through gmin stepping.
+
+EN before AVDD, typ (DVDD up, EN rising at 101 ns, AVDD and the supplies that follow it ramped from 0.3
+to 1.3 us): ENABLE_RB read low at 0.51 us with AVDD at 0.68 V, and READY rose at 0.97 us with AVDD at
+2.21 V, LP then 19.5 % of its step from its final value; LP was within 1 % for good 1.26 us after EN.
+With the faster bias of this circuit the sequence runs through before AVDD is up, so READY is no sign
+that LP is valid when EN rises before AVDD, as the datasheet's rule on EN says.
+
+The sections below come from the earlier circuit and its sequencer, and were not run again on this
+one.
+
+# Earlier circuit
 
 ## How the runs were made
 

@@ -155,3 +155,34 @@ passives raise f0. The integrator phase therefore spreads -1.5 to +1.1 deg about
 the current of this design each step of it lengthens the lag by more than it narrows the spread
 (12 um gave -1.5 to +1.3 deg in the scratch deck). The mismatch run gave |mean| + 3 sigma of
 16.5 mV (sigma 5.2 mV, schematic, 30 samples).
+
+## Attempt 11: extracted core, outputs at the capacitor plates, inputs at 160 uA
+
+The sizes of attempt 10 were drawn (layout/core.py) and simulated with the core and the ddcc extracted,
+`signoff sim signoff/zapkhn.toml ac loop ddcc_i iq --corner typ,ss,ff,ss_hot,ff_cold`. The wiring of
+node a (104 fF) and of X (37 fF, with the load section's input 300 fF of C_X in all) took the
+crossover from 70 to 64 MHz. With the leads and capacitors of attempt 10 the ac bench gave a response
+error of 1.11 to 1.80 dB, from LP and BP above their ideal near 30 to 45 MHz, where the zeros of the
+series leads act. Moving the lead between the integrators (r1 from 0 to 600 ohm, r2 from 50 to 550
+ohm, eleven pairs) did not bring it below 1.03 dB, because the lead of r1 also lowers HP between 5
+and 10 MHz and that of r2 lifts LP above 30 MHz. BP and LP were then taken at the capacitor plates,
+with both conveyors still sensing the integrator nodes ahead of the leads: 0.64 to 1.07 dB. Raising
+the cap_cmim at node a to 12 um made the HP error at ss_hot worse (1.39 to 1.49 dB), so it stayed at
+10 um. The inputs went from 135 to 160 uA with the tails and the mirror scaled (the typical AVDD
+current from 1.74 to 1.96 mA), and C1, C2, r1 and r2 were retuned to 49.7 and 70.29 um, 350 and
+300 ohm. Extracted, at commit 062369d:
+
+| corner | lp_cutoff (MHz) | bp_f0 (MHz) | bp_q | response (dB) | loop_pm (deg) | crossover (MHz) | integrator 1 (deg) | integrator 2 (deg) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 10.91 | 10.79 | 0.741 | 0.61 | 56.4 | 64.6 | -5.10 | -6.21 |
+| ss | 8.92 | 8.99 | 0.726 | 0.82 | 56.4 | 67.4 | -3.99 | -4.99 |
+| ss_hot | 13.81 | 13.31 | 0.754 | 0.96 | 55.3 | 64.3 | -6.63 | -7.87 |
+| ff | 13.67 | 13.19 | 0.766 | 0.70 | 58.4 | 65.4 | -6.51 | -7.76 |
+| ff_cold | 8.90 | 8.99 | 0.724 | 0.80 | 56.4 | 64.6 | -3.93 | -4.92 |
+
+Every row of the ac and loop benches holds at the five corners. Against the plan, the typical LP
+cutoff (10.91 MHz) lies in its 10.8 to 11.0 MHz window and within 3 % of the ideal biquad of the
+measured f0 and Q, the margin is at least 55.3 degrees but not 63 at typ, Q is 0.724 to 0.766 against
+0.66 to 0.74, the crossover is 4.6 to 7.2 times f0 against 10 to 12, and each integrator's phase lies
+-1.5 to +1.2 degrees (integrator 1) and -1.7 to +1.3 degrees (integrator 2) about its typical value
+against +-1 degree. The whole sign-off run gives the final figures.
