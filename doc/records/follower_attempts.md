@@ -181,8 +181,8 @@ current from 1.74 to 1.96 mA), and C1, C2, r1 and r2 were retuned to 49.7 and 70
 | ff_cold | 8.90 | 8.99 | 0.724 | 0.80 | 56.4 | 64.6 | -3.93 | -4.92 |
 
 Every row of the ac and loop benches holds at the five corners. Against the plan, the typical LP
-cutoff (10.91 MHz) lies in its 10.8 to 11.0 MHz window and within 3 % of the ideal biquad of the
-measured f0 and Q, the margin is at least 55.3 degrees but not 63 at typ, Q is 0.724 to 0.766 against
+cutoff (10.91 MHz) lies in its 10.8 to 11.0 MHz window but 3.2 % below the 11.28 MHz of the ideal
+biquad of the measured f0 and Q, just outside the 3 % asked for, the margin is at least 55.3 degrees but not 63 at typ, Q is 0.724 to 0.766 against
 0.66 to 0.74, the crossover is 4.6 to 7.2 times f0 against 10 to 12, and each integrator's phase lies
 -1.5 to +1.2 degrees (integrator 1) and -1.7 to +1.3 degrees (integrator 2) about its typical value
 against +-1 degree. The whole sign-off run gives the final figures.
