@@ -68,11 +68,11 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
 
   // sequenced = 0: no sequencer, the clamps open thold after ENABLE rises
   parameter integer sequenced = 1 from [0:1];
-  parameter real thold = 280e-9 from (0:inf);
+  parameter real thold = 260e-9 from (0:inf);
   parameter real treset = 5e-9 from (0:inf);
 
   // supply
-  parameter real iq_on = 1.1e-3 from [0:inf);
+  parameter real iq_on = 1.96e-3 from [0:inf);
   parameter real iq_off = 4e-9 from [0:inf);
   parameter real rbias_on = 60e3 from (0:inf);
   parameter real rbias_off = 1e3 from (0:inf);
