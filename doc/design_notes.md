@@ -456,3 +456,17 @@ there the pair sources, the tails' rppd and the boost islands are held only by l
 source stepping fail at all five corners, also with the bridges' undefined level set to 0 in a
 trial run. The wake bench therefore keeps the transient fallback in 10 ns steps, which finds the
 powered-down state in a few seconds.
+
+## Boost removal kicked the bias lines
+
+The first bias of the degenerated follower boosted VBN with a resistor from AVDD and a switched wide
+diode, as before, and VBP with a copy of the reference at four times its current. In the wake runs
+(schematic, five corners) the lines had not reached their levels when BOOST ended, and its end then
+kicked VBP by 5 % and VBPC by 28 % at ss: the switches sat on the lines, and the VBP boost copy put a
+64/2 um gate on the reference node, which only IBIAS charges. The bias lines then returned with time
+constants of 33 to 38 ns and were 0.6 to 1.2 % away when the clamps opened. Now each boost is a diode
+and a copy at four times the line's current, at the line's own density, with every switch at the far
+end of its rppd, VBP's boost current comes from an rppd rather than from the reference, and the tail
+line has its own diode at 100 uA. With WAKE at four clocks and PAUSE at six, the lines return with at
+most 17.6 ns on the schematic and 23.6 ns on the extracted core, and are within 0.22 % when the clamps
+open.
