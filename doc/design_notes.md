@@ -400,7 +400,9 @@ wrote (.DELETE_ON_ERROR).
 `make mc SEED=1` on a fresh clone of commit fbe7948 (extracted core, typ) gave no offset figure,
 because sample 10021 of the 30 failed its operating point. gmin and source stepping failed, and the
 transient fallback stopped with 'timestep too small' at node vmid, with every supply branch current
-NaN. The other 29 samples ran. The cause is not traced.
+NaN. The other 29 samples ran. The cause is not traced. On the degenerated follower, the same command (`signoff sim signoff/zapkhn.toml mc --seed 1`,
+extracted core, commit 00634fa) ran all 30 samples by gmin stepping and gave |mean| + 3 sigma of
+18.2 mV (sigma 5.6 mV).
 
 ## PMOS with its body off AVDD
 

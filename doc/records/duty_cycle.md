@@ -24,15 +24,15 @@ The model draws iq_on from AVDD when on and iq_off when off, its defaults from t
 | figure | value |
 |---|---|
 | cycles judged | 1,000 |
-| worst LP error at READY | 0.002616 % (cycle 840) |
-| mean LP error at READY | 0.002538 % |
+| worst LP error at READY | 0.00534 % (cycle 948) |
+| mean LP error at READY | 0.005319 % |
 | cycles above 1 % | 0 |
-| LP error at READY, first cycle (from the operating point) | 0.00254 % |
-| mean AVDD current over the last 1,000 periods | 110.04 uA |
-| AVDD current, EN high, last cycle | 1.1000 mA |
+| LP error at READY, first cycle (from the operating point) | 0.00534 % |
+| mean AVDD current over the last 1,000 periods | 196.07 uA |
+| AVDD current, EN high, last cycle | 1.9600 mA |
 | AVDD current, EN low, before the last cycle | 4.000 nA |
-| transient points | 1,246,655 |
-| wall time of the transient | 366 s |
+| transient points | 1,234,323 |
+| wall time of the transient | 331 s |
 
 | LP error at READY | cycles |
 |---|---|
