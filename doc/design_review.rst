@@ -228,7 +228,8 @@ plainly where that test is not built yet.
        devices. The 30-sample mismatch run on the extracted core gives the absolute mean plus 3 sigma as 17.4 mV
        (sigma 5.7 mV), which meets the specification's 20 mV but not the 15 mV of the budget
        (signoff/pending, follower-budget).
-     - mc bench, row lp_offset, 30 samples. No held-out seeds were drawn.
+     - mc bench, row lp_offset, 30 samples; a second draw of 30 samples (`signoff sim ... mc
+       --seed 1`, not used for sizing) gave 18.2 mV.
    * - S17
      - A +-15 % bound on f_u / f0 cannot be met, and is the wrong gate.
      - moderate
