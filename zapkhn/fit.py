@@ -104,17 +104,25 @@ def shape(level, vshape, even):
     return t * (1 + even * t)
 
 
-def dc_shape(level, x, span=0.3):
-    """vshape and even of x = beta t (1 + even t), t = vshape tanh(level / vshape), over +-span."""
+def _sweep(level, x, span, name, rising=False, slack=0.0):
+    """A DC sweep as arrays, with the points within +-span, after checks that fail on a bad one."""
     level = np.asarray(level, dtype=float)
     x = np.asarray(x, dtype=float)
     if level.shape != x.shape or level.ndim != 1:
-        raise ValueError("dc: level and output differ in shape")
+        raise ValueError(f"{name}: level and output differ in shape")
     if not (np.all(np.isfinite(level)) and np.all(np.isfinite(x))):
-        raise ValueError("dc: the sweep holds a value that is not finite")
-    inside = np.abs(level) <= span
+        raise ValueError(f"{name}: the sweep holds a value that is not finite")
+    if rising and np.any(np.diff(level) <= 0):
+        raise ValueError(f"{name}: the level does not rise")
+    inside = np.abs(level) <= span + slack
     if inside.sum() < 8 or level.min() > -0.9 * span or level.max() < 0.9 * span:
-        raise ValueError(f"dc: the sweep does not cover +-{span:g} V")
+        raise ValueError(f"{name}: the sweep does not cover +-{span:g} V")
+    return level, x, inside
+
+
+def dc_shape(level, x, span=0.3):
+    """vshape and even of x = beta t (1 + even t), t = vshape tanh(level / vshape), over +-span."""
+    level, x, inside = _sweep(level, x, span, "dc")
     level, x = level[inside], x[inside] - np.interp(0.0, level[inside], x[inside])
     best = None
     for vshape in np.geomspace(0.1, 10.0, 201):
@@ -142,17 +150,7 @@ def common_mode_terms(level, x, gain, beta1, beta3, vshape, even, span=0.2):
     gain is the Y1 gain of the dc_shape fit, so x * beta1 / gain is the source voltage behind R_X.
     The shape of each input is taken out first, and what remains is fitted to pairs().
     """
-    level = np.asarray(level, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if level.shape != x.shape or level.ndim != 1:
-        raise ValueError("antiphase: level and output differ in shape")
-    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(x))):
-        raise ValueError("antiphase: the sweep holds a value that is not finite")
-    if np.any(np.diff(level) <= 0):
-        raise ValueError("antiphase: the level does not rise")
-    inside = np.abs(level) <= span + 1e-9
-    if inside.sum() < 8 or level.min() > -0.9 * span or level.max() < 0.9 * span:
-        raise ValueError(f"antiphase: the sweep does not cover +-{span:g} V")
+    level, x, inside = _sweep(level, x, span, "antiphase", rising=True, slack=1e-9)
     if not gain > 0:
         raise ValueError(f"antiphase: Y1 gain {gain:.3g} is not positive")
     level = level[inside]
