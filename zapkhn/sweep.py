@@ -39,6 +39,17 @@ FINAL_SPAN = 200e-9
 ERROR_LIMIT_PCT = 1.0
 ERROR_BINS_PCT = [0.0, 0.01, 0.1, 1.0]
 
+VA_PARAMETER = r"^\s*parameter real {name} = (\S+)"
+
+
+def model_default(name):
+    """A parameter's default in model/zapkhn.va."""
+    found = re.search(VA_PARAMETER.format(name=name), (ROOT / "model" / "zapkhn.va").read_text(), re.MULTILINE)
+    if not found:
+        raise ValueError(f"model/zapkhn.va has no parameter {name}")
+    return float(found.group(1))
+
+
 FAILED = re.compile(r"^Error|simulation\(s\) aborted|fatal", re.MULTILINE | re.IGNORECASE)
 STALLED = re.compile(r"timestep too small|no convergence|gmin stepping failed|source stepping failed",
                      re.IGNORECASE)
@@ -711,14 +722,14 @@ def write_duty_record(path, command, state):
         f"| EN | {timing['period'] * 1e6:g} us period, high for {timing['width'] * 1e6:g} us "
         f"({100 * timing['width'] / timing['period']:g} %), first rise at {timing['delay'] * 1e6:g} us, 100 ps "
         "edges through 50 ohm and sg13g2_buf_2 on DVDD, loaded by a sg13g2_buf_1 input |",
-        "| model | sequenced=0, so ENABLE is EN and an internal ramp releases the HOLD clamps 280 ns after ENABLE "
-        "rises |",
+        f"| model | sequenced=0, so ENABLE is EN and an internal ramp releases the HOLD clamps "
+        f"{model_default('thold') * 1e9:.0f} ns after ENABLE rises |",
         "| IN | VMID + 100 mV through 1 kohm |",
         "| loads | LP, BP and HP each drive the IN pin of a model section, held on from a supply of its own |",
         "| steps | at most 20 ns (tmax), Gear integration |",
         "",
-        f"READY is taken as EN rising + {READY_DELAY * 1e9:.0f} ns, since no sequencer runs in this deck. The wake "
-        "bench, with the sequencer and the core extracted, gives 479.3 ns at typ in the whole sign-off run. "
+        f"READY is taken as EN rising + {READY_DELAY * 1e9:.0f} ns, since no sequencer runs in this deck, which "
+        "is the bound that the sequencer bench asserts; the sequencer raises it earlier. "
         "The LP error of a cycle is the distance of LP from that "
         "cycle's final value, the mean over the last "
         f"{FINAL_SPAN * 1e9:.0f} ns before EN falls, in percent of the step from LP at EN rising to that value.",
