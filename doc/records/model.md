@@ -15,8 +15,9 @@ terms at each corner and compares the model with the extracted core. Its steps a
    zapkhn/fit.py takes alpha0 and the whole X capacitance from the lead of alpha, R_X and L_X from
    the X impedance less that capacitance, and beta0 and a time constant for each input from the beta
    transfer with the output impedance taken out. The Y and Z admittances give C_Y, R_Z and C_Z.
-3. The wiring of BP, LP, HP and U2's X comes from the extracted core's capacitors, less those that
-   the extracted ddcc already carries on its own pins.
+3. The wiring of BP and LP (the capacitor plates), of the integrator nodes ahead of the series leads,
+   of HP and of U2's X comes from the extracted core's capacitors, less those that the extracted ddcc
+   already carries on its own pins.
 4. benches/model_core.sp (extracted core) and benches/model_filter.sp (model) give the LP cutoff with
    IN through 1 kohm and LP, BP and HP each driving a second section, and the bench prints
    model.lp_f3db_error_pct.
@@ -28,31 +29,34 @@ runs benches/model_wake.sp, the wake bench on the model with the sequencer in d_
 
 ## LP cutoff
 
-Runs: the model bench of the whole sign-off run in CI on a clean clone of commit 483efd5, which gave
-the same cutoffs as `signoff sim signoff/zapkhn.toml model --corner C`, one corner at a time, on the
-commit that added this record. Both cutoffs of a row are from the same run, the core extracted.
+Runs: the model bench of the whole sign-off run in CI on a clean clone of commit 426188c. Both cutoffs
+of a row are from the same run, the core extracted.
 
 | corner | core (MHz) | model (MHz) | error | row model_cutoff, +-3 % |
 |---|---|---|---|---|
-| typ | 9.553 | 9.554 | +0.01 % | met |
-| ss | 7.573 | 7.638 | +0.87 % | met |
-| ff | 12.745 | 12.543 | -1.58 % | met |
-| ss_hot | 13.347 | 13.197 | -1.12 % | met |
-| ff_cold | 7.420 | 7.466 | +0.62 % | met |
+| typ | 10.911 | 10.715 | -1.80 % | met |
+| ss | 8.920 | 8.804 | -1.31 % | met |
+| ff | 13.672 | 13.318 | -2.59 % | met |
+| ss_hot | 13.805 | 13.428 | -2.73 % | met |
+| ff_cold | 8.901 | 8.787 | -1.29 % | met |
+
+The model reads low at every corner, by more at the hot ones, where the follower lags most: its
+single follower pole per input and R_X and L_X, fitted up to 30 MHz, give a little more lag at f0
+than the extracted ddcc. The error stays inside the row.
 
 Fitted terms of the same runs:
 
 | corner | beta0 (Y1) | tbeta (Y1, ps) | alpha0 | R_X (ohm) | L_X (uH) | C_X with load (fF) |
 |---|---|---|---|---|---|---|
-| typ | 1.0014 | -209.5 | 0.9914 | 74.5 | 5.70 | 313.7 |
-| ss | 1.0001 | -128.8 | 0.9944 | 67.8 | 5.10 | 312.6 |
-| ff | 1.0026 | -273.3 | 0.9877 | 83.5 | 6.39 | 318.1 |
-| ss_hot | 1.0010 | -260.9 | 0.9926 | 90.9 | 7.37 | 307.1 |
-| ff_cold | 1.0010 | -161.6 | 0.9904 | 60.7 | 4.40 | 322.3 |
+| typ | 0.9982 | 6.0 | 1.0070 | 115.2 | 5.22 | 300.9 |
+| ss | 0.9988 | -22.7 | 1.0073 | 113.7 | 5.69 | 301.4 |
+| ff | 0.9983 | 13.1 | 1.0064 | 113.5 | 4.68 | 303.0 |
+| ss_hot | 0.9981 | 17.6 | 1.0072 | 102.4 | 4.73 | 304.6 |
+| ff_cold | 0.9983 | 3.9 | 1.0071 | 117.2 | 5.61 | 299.8 |
 
 beta0 is the source's gain before R_X, so it reads about 1.0 where the ddcc_v bench, loaded by R1,
-reads 0.973. The negative time constants are a small lead left once R_X and L_X are taken out.
-The extra wiring was 60 fF on BP and on LP (open clamps included), 40 fF on HP and 25 fF on U2's X.
+reads 0.954. The extra wiring was 100 fF on BP and 116 fF on LP (open clamps included), 44 and 55 fF
+on their integrator nodes, 55 fF on HP and 26 fF on U2's X.
 
 ## Large-signal shape
 
@@ -69,44 +73,38 @@ then with Y3 mirrored about 1.65 V. vshape and even are fitted to the first swee
 shapes of Y1 and Y3 leave of the second sweep over +-0.2 V, the linear input range, is fitted to the
 pair term by least squares, which gives kcm and kcm3 at each corner. The terms below come from the
 model_wake runs of `make sweep-thd` (build/sweep/model_CORNER, ddcc and core extracted) on commit
-2383beb. The THD that follows is compared with the transistors in doc/records/sweep_thd.md.
+f0ef0d0, whose circuit is that of the CI run above. The THD that follows is compared with the
+transistors in doc/records/sweep_thd.md.
 
 | corner | vshape (V) | even (1/V) | kcm (1/V) | kcm3 (1/V^3) |
 |---|---|---|---|---|
-| typ | 1.738 | 0.02622 | 0.02059 | 1.104 |
-| ss | 1.445 | 0.02999 | 0.01047 | 1.453 |
-| ff | 2.188 | 0.01939 | 0.03603 | 0.8304 |
-| ss_hot | 1.995 | -0.009683 | 0.0907 | 0.7329 |
-| ff_cold | 1.318 | 0.05661 | -0.04098 | 1.685 |
+| typ | 2.630 | -0.1343 | 0.2907 | -0.004132 |
+| ss | 1.778 | -0.03773 | 0.08953 | -0.03348 |
+| ff | 10 | -0.1414 | 0.3104 | 0.004909 |
+| ss_hot | 1.096 | -0.1110 | 0.2441 | -0.01107 |
+| ff_cold | 4.169 | -0.1365 | 0.2927 | 0.0002458 |
 
-The tanh of each input's shape cannot follow the Y1 curve where it steepens, so even moves from corner
-to corner and kcm takes up what it leaves of the antiphase curve.
+The degenerated input pairs leave the Y1 curve almost straight over +-0.3 V, so vshape runs to the
+end of its search range (10 V) at ff, and even and kcm take up the curvature between them.
 
 ## Wake
 
-One off/on transient of each: EN rises at 71 ns with IN 100 mV above mid-rail, the sequencer in
-d_cosim and the same drivers. Both come from the whole sign-off run in CI of commit 483efd5:
-the transistors from its wake bench at typ (core extracted, shifters from their schematic), the model
-from the wake step of its model bench at typ, with the parameters fitted in that run. That step is now
-the model_wake bench. In its runs of the same `make sweep-thd`, with kcm and kcm3 in the model, EN to
-READY was 479.3 to 479.4 ns, LP within 1 % after 353.1 ns at typ and 361.3 to 368.8 ns at the other
-corners, and the error at READY at most 0.0047 %.
+One off/on transient of each at typ: EN rises at 71 ns with IN 100 mV above mid-rail, the sequencer in
+d_cosim and the same drivers. The transistors come from the wake bench of the CI run above (core
+extracted, shifters from their schematic), the model from the model_wake bench at typ
+(`signoff sim signoff/zapkhn.toml model model_wake --corner typ` in a scratch copy of commit f0ef0d0,
+the same circuit).
 
 | figure | transistors | model |
 |---|---|---|
-| EN to READY | 479.3 ns | 479.3 ns |
-| EN to LP within 1 % | 344.1 ns | 352.9 ns |
-| LP error at READY | 0.033 % | 0.002 % |
+| EN to READY | 459.3 ns | 459.3 ns |
+| EN to LP within 1 % | 351.5 ns | 379.6 ns |
+| LP error at READY | 0.000004 % | 0.0067 % |
 
-READY comes from the same sequencer and readback timing in both, so it agrees. LP settles 9 ns later
-on the model, whose bias wakes with one time constant (twake, 25 ns, set from the transistors'
-bias_tau_ns of 25.3 ns in that run) and so is a little slower to reach its final gain. The
-transistors leave LP 0.033 % from final at READY because their bias lines still move when the clamps
-open (bias_at_release_pct 0.27 % in that run), which the model does not carry.
-
-At the other corners of the same run the model gives EN to READY 479.3 to 479.4 ns, LP within 1 %
-after 361.6 to 369.2 ns and an error at READY of at most 0.005 %, and the transistors 479.3 to 479.4 ns,
-327.9 to 365.3 ns and at most 0.071 % (doc/datasheet.md).
+READY comes from the same sequencer and readback timing in both, so it agrees. LP settles 28 ns later
+on the model, whose bias wakes with one time constant (twake, 25 ns) set by hand, and whose follower
+reads a little more lag at f0 than the extracted ddcc (LP cutoff -1.8 % at typ); which of the two
+accounts for the difference was not traced.
 
 ## Not carried
 
