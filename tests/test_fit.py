@@ -133,11 +133,20 @@ def antiphase_sweep(kcm, kcm3, vshape=VSHAPE, even=EVEN, offset=0.0025, y3_sign=
     return level, GAIN / BETA1 * source + offset
 
 
-def test_common_mode_known_terms():
-    level, x = antiphase_sweep(0.0206, 1.10)
+@pytest.mark.parametrize(
+    "kcm_set, kcm3_set, kcm_tol, kcm3_tol",
+    [
+        (0.0206, 1.10, {"rel": 1e-6}, {"rel": 1e-6}),
+        (-0.05, -0.4, {"rel": 1e-6}, {"rel": 1e-6}),
+        (0.0, 0.0, {"abs": 1e-9}, {"abs": 1e-7}),
+    ],
+    ids=["known", "negative", "without-pair-terms"],
+)
+def test_common_mode_terms_recovered(kcm_set, kcm3_set, kcm_tol, kcm3_tol):
+    level, x = antiphase_sweep(kcm_set, kcm3_set)
     kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
-    assert kcm == pytest.approx(0.0206, rel=1e-6)
-    assert kcm3 == pytest.approx(1.10, rel=1e-6)
+    assert kcm == pytest.approx(kcm_set, **kcm_tol)
+    assert kcm3 == pytest.approx(kcm3_set, **kcm3_tol)
 
 
 def test_common_mode_known_polynomial():
@@ -147,20 +156,6 @@ def test_common_mode_known_polynomial():
     kcm, kcm3 = fit.common_mode_terms(level, GAIN / BETA1 * source, GAIN, BETA1, BETA3, 1e6, 0.0)
     assert kcm == pytest.approx(0.08, rel=1e-6)
     assert kcm3 == pytest.approx(0.9, rel=1e-6)
-
-
-def test_common_mode_negative_terms():
-    level, x = antiphase_sweep(-0.05, -0.4)
-    kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
-    assert kcm == pytest.approx(-0.05, rel=1e-6)
-    assert kcm3 == pytest.approx(-0.4, rel=1e-6)
-
-
-def test_common_mode_without_pair_terms():
-    level, x = antiphase_sweep(0.0, 0.0)
-    kcm, kcm3 = fit.common_mode_terms(level, x, GAIN, BETA1, BETA3, VSHAPE, EVEN)
-    assert kcm == pytest.approx(0.0, abs=1e-9)
-    assert kcm3 == pytest.approx(0.0, abs=1e-7)
 
 
 def test_common_mode_y3_in_phase():
