@@ -10,12 +10,12 @@ The deck is benches/model_duty.sp, run by ngspice 45 on one thread as one transi
 |---|---|
 | corner | typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), terms from `signoff sim signoff/zapkhn.toml model --corner typ -j 1 --out build/duty/model_typ` |
 | EN | 20 us period, high for 2 us (10 %), first rise at 1 us, 100 ps edges through 50 ohm and sg13g2_buf_2 on DVDD, loaded by a sg13g2_buf_1 input |
-| model | sequenced=0, so ENABLE is EN and an internal ramp releases the HOLD clamps 280 ns after ENABLE rises |
+| model | sequenced=0, so ENABLE is EN and an internal ramp releases the HOLD clamps 260 ns after ENABLE rises |
 | IN | VMID + 100 mV through 1 kohm |
 | loads | LP, BP and HP each drive the IN pin of a model section, held on from a supply of its own |
 | steps | at most 20 ns (tmax), Gear integration |
 
-READY is taken as EN rising + 480 ns, since no sequencer runs in this deck. The wake bench, with the sequencer and the core extracted, gives 479.3 ns at typ in the whole sign-off run. The LP error of a cycle is the distance of LP from that cycle's final value, the mean over the last 200 ns before EN falls, in percent of the step from LP at EN rising to that value.
+READY is taken as EN rising + 480 ns, since no sequencer runs in this deck, which is the bound that the sequencer bench asserts; the sequencer raises it earlier. The LP error of a cycle is the distance of LP from that cycle's final value, the mean over the last 200 ns before EN falls, in percent of the step from LP at EN rising to that value.
 
 The model draws iq_on from AVDD when on and iq_off when off, its defaults from the transistors' iq and pd benches at typ. The boost current is not modelled, so the mean current leaves out the wake boost.
 
@@ -32,7 +32,7 @@ The model draws iq_on from AVDD when on and iq_off when off, its defaults from t
 | AVDD current, EN high, last cycle | 1.9600 mA |
 | AVDD current, EN low, before the last cycle | 4.000 nA |
 | transient points | 1,234,323 |
-| wall time of the transient | 331 s |
+| wall time of the transient | 309 s |
 
 | LP error at READY | cycles |
 |---|---|
