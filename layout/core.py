@@ -462,27 +462,24 @@ def draw_capacitors(layout, first, second, height):
     for index in range(rows * len(pattern)):
         column, row = index % len(pattern), index // len(pattern)
         place(cell, mim, column * pitch, row * pitch)
-        for dx in (-1.96, 0.0, 1.96):
-            for dy in (-1.96, 0.0, 1.96):
-                xc, yc = column * pitch + side / 2 + dx, row * pitch + side / 2 + dy
-                box(cell, 'TopVia2', xc - 0.45, yc - 0.45, xc + 0.45, yc + 0.45)
 
-    # top plates are joined on TopMetal2 only, since TopMetal1 may come no nearer than 0.6 um to another MIM
+    # top plates joined on TopMetal1 over their own columns; the bars run outside the array, where
+    # TopMetal1 keeps its 1.64 um space from every plate and so the 0.6 um from every MIM
     centres = [column * pitch + side / 2 for column in range(len(pattern))]
-    lower, upper, outside = -4.0, rows * pitch + 2.0, -pitch / 2 - CAP_STRAP
+    lower, upper, outside = -5.0, rows * pitch + 3.0, -pitch / 2 - CAP_STRAP
     columns = [[centres[column] for column, kind in enumerate(pattern) if kind == found] for found in (0, 1)]
     for xs, bar in zip(columns, (upper, lower)):
         for xc in xs:
-            wire(cell, 'TopMetal2', xc, min(side / 2, bar), xc, max((rows - 1) * pitch + side / 2, bar), CAP_STRAP)
-    wire(cell, 'TopMetal2', outside, upper, max(columns[0]), upper, CAP_STRAP)
-    wire(cell, 'TopMetal2', min(columns[1]), lower, max(columns[1]), lower, CAP_STRAP)
-    wire(cell, 'TopMetal2', outside, upper, outside, lower, CAP_STRAP)
+            wire(cell, 'TopMetal1', xc, min(side / 2, bar), xc, max((rows - 1) * pitch + side / 2, bar), CAP_STRAP)
+    wire(cell, 'TopMetal1', outside, upper, max(columns[0]), upper, CAP_STRAP)
+    wire(cell, 'TopMetal1', min(columns[1]), lower, max(columns[1]), lower, CAP_STRAP)
+    wire(cell, 'TopMetal1', outside, upper, outside, lower, CAP_STRAP)
 
     # bottom plates and pins
     edge = centres[-1] + side / 2 + 0.6
     box(cell, 'Metal5', -0.6, -0.6, edge, (rows - 1) * pitch + side + 0.6)
     box(cell, 'Metal5', edge - 2.0, lower - 1.0, edge, 0.0)
-    for net, xp, top in ((first['nodes'][0], outside, 'TopMetal2'), (second['nodes'][0], columns[1][0], 'TopMetal2'),
+    for net, xp, top in ((first['nodes'][0], outside, 'TopMetal1'), (second['nodes'][0], columns[1][0], 'TopMetal1'),
                          (first['nodes'][1], edge - 1.0, 'Metal5')):
         cuts = 2 if net in SUPPLIES else 1
         via(cell, xp, lower, 'Metal3', top, columns=cuts, rows=cuts)
