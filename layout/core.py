@@ -48,6 +48,10 @@ ROWS = {
         'right': ['xr13+xr15 xr14+xr17 xr12', 'xm13+xm15', 'xcc', 'xm11', 'xm9 xm19 xm20', 'xm7+xm8',
                   'xr7+xr8 xr9'],
     },
+    'bias': {
+        'left': ['xm1+xm3+xm12', 'xr1+xr3+xr12', 'xm2+xm4+xm13', 'xr7+xr24 xr11'],
+        'right': ['xm5+xm9+xm19', 'xr5+xr9+xr19', 'xr6+xr21 xr14 xr16'],
+    },
     'resistors': {'left': ['xr1+xr2']},
 }
 # an interdigitated pair with more fingers than this takes two rows in common centroid
@@ -171,6 +175,22 @@ def interdigitated(first, second):
     return [[unit(device, 1) for device in order[:half]], [unit(device, 1) for device in order[half:]]]
 
 
+def centroid(devices):
+    # halves mirrored about the centre, and single fingers paired across it, between dummies
+    counts = [device['ng'] // 2 for device in devices]
+    left = []
+    while any(counts):
+        for k, device in enumerate(devices):
+            if counts[k]:
+                left.append(device)
+                counts[k] -= 1
+    odd = [device for device in devices if device['ng'] % 2]
+    middle = [odd.pop(0)] if len(odd) % 2 else []
+    order = left + odd[0::2] + middle + odd[1::2][::-1] + left[::-1]
+    end = dummy(devices[0])
+    return [end] + [unit(device, 1) for device in order] + [end]
+
+
 def quad(devices):
     split = [halves(device) for device in devices]
     end = dummy(devices[0])
@@ -210,6 +230,13 @@ def rows_of(devices, plan):
                     split = interdigitated(group[0][0], group[1][0])
                     row += split[0]
                     rows += [(side, half) for half in split[1:]]
+                elif len(group) > 2:
+                    # a copy of another finger or length than its diode stands beside the group
+                    first = group[0][0]
+                    matched = [found[0] for found in group if (found[0]['w'] / found[0]['ng'], found[0]['l'])
+                               == (first['w'] / first['ng'], first['l'])]
+                    row += centroid(matched) + [unit(found[0], found[0]['ng']) for found in group
+                                                if found[0] not in matched]
                 else:
                     row += [unit(found[0], found[0]['ng']) for found in group]
             if row:
