@@ -21,7 +21,8 @@ LAYERS = {
 }
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 SUPPLIES = ('avdd', 'vss')
-MODELS = ('sg13_hv_nmos', 'sg13_hv_pmos', 'rppd', 'cap_cmim')
+MODELS = ('sg13_hv_nmos', 'sg13_hv_pmos', 'sg13_lv_nmos', 'sg13_lv_pmos', 'rppd', 'cap_cmim')
+PCELLS = {'sg13_hv_nmos': 'nmosHV', 'sg13_hv_pmos': 'pmosHV', 'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos'}
 
 # sizes in um
 TRACK_PITCH = 0.7
@@ -149,12 +150,12 @@ def extent(cell, name):
 
 def unit(device, ng, nets=None):
     d, g, s, body = nets or device['nodes'][:4]
-    return {'kind': device['model'][-4:], 'finger': device['w'] / device['ng'], 'l': device['l'], 'ng': ng,
+    return {'kind': PCELLS[device['model']], 'finger': device['w'] / device['ng'], 'l': device['l'], 'ng': ng,
             'bottom': [d if k % 2 else s for k in range(ng + 1)], 'top': g, 'body': body}
 
 
 def dummy(device):
-    rail = 'vss' if device['model'].endswith('nmos') else 'avdd'
+    rail = 'vss' if device['model'].endswith('nmos') else device['nodes'][3]
     return unit(device, 1, [rail] * 4)
 
 
@@ -244,9 +245,9 @@ def rows_of(devices, plan):
 
     # a PMOS whose body is not AVDD gets rows of its own, since its well carries its body net
     def body(device):
-        return device['nodes'][3] if device['model'].startswith('sg13_hv') else None
+        return device['nodes'][3] if device['model'] in PCELLS else None
 
-    kinds = [(model, net) for model in MODELS[:3] for net in dict.fromkeys(
+    kinds = [(model, net) for model in MODELS[:-1] for net in dict.fromkeys(
         body(device) for device in devices.values() if device['model'] == model)]
     for model, net in kinds:
         row, length = [], 0.0
@@ -283,13 +284,13 @@ def draw_row(layout, name, units):
             item.update(bottom=[first], top=second)
             item['cell'] = pcell(layout, 'rppd', w=size(item['w']), l=size(item['l']), b='0')
         else:
-            item['cell'] = pcell(layout, kind + 'HV', w=size(item['finger'] * item['ng']), l=size(item['l']),
+            item['cell'] = pcell(layout, kind, w=size(item['finger'] * item['ng']), l=size(item['l']),
                                  ng=str(item['ng']))
     bottom_nets = list(dict.fromkeys(net for item in units for net in item['bottom']))
     top_nets = list(dict.fromkeys(item['top'] for item in units))
 
     # lower tracks
-    pmos = kind == 'pmos'
+    pmos = kind.startswith('pmos')
     y = 4.1 if pmos else 1.0
     bottom_y = {net: y + 0.9 + TRACK_PITCH * k for k, net in enumerate(bottom_nets)}
     active = y + 0.9 + TRACK_PITCH * (len(bottom_nets) - 1) + 1.0
@@ -314,7 +315,8 @@ def draw_row(layout, name, units):
             # gate strap
             fingers = [x + finger.center().x for finger in shapes(child, 'GatPoly')]
             half = item['l'] / 2
-            box(cell, 'GatPoly', fingers[0] - half, top + 0.1, fingers[-1] + half, top + 0.6)
+            cover = max(half, 0.15)
+            box(cell, 'GatPoly', fingers[0] - cover, top + 0.1, fingers[-1] + cover, top + 0.6)
             for centre in fingers:
                 box(cell, 'Cont', centre - 0.08, top + 0.32, centre + 0.08, top + 0.48)
             box(cell, 'Metal1', min(fingers[0] - 0.3, fingers[0] - half), top + 0.25,
@@ -343,7 +345,7 @@ def draw_row(layout, name, units):
         ties += [('ntap1', body, 3.1), ('ntap1', body, row_top - 0.1)]
         row_top += 1.9
         box(cell, 'NWell', -1.0, 2.2, length + 1.0, row_top)
-    elif kind == 'nmos' and active + reach - 1.6 > TIE_REACH:
+    elif kind.startswith('nmos') and active + reach - 1.6 > TIE_REACH:
         ties.append(('ptap1', 'vss', row_top - 0.1))
         row_top += 0.9
     for tie, net, y0 in ties:
@@ -351,7 +353,7 @@ def draw_row(layout, name, units):
         for k in range(int((length - 1.5) // 3.0) + 1):
             via(cell, 1.0 + 3.0 * k, y0 + 0.5, 'Metal1', 'Metal2')
         tracks.append((net, y0 + 0.5, 0.5, length - 0.5, 0.5))
-    if kind != 'rppd':
+    if kind.endswith('HV'):
         box(cell, 'ThickGateOx', -1.5, -ROW_GAP / 2, length + 1.5, row_top + ROW_GAP / 2)
     return cell, row_top, tracks, kind
 
@@ -362,7 +364,7 @@ def draw_block(layout, name, ports, devices):
     for device in devices.values():
         if device['model'] not in MODELS:
             raise SystemExit(f'{name}: no layout for {device["name"]} ({device["model"]})')
-        if device['model'] == 'sg13_hv_nmos' and device['nodes'][3] != 'vss':
+        if device['model'].endswith('nmos') and device['nodes'][3] != 'vss':
             raise SystemExit(f'{name}: {device["name"]} has its body on {device["nodes"][3]}')
     caps = [device for device in devices.values() if device['model'] == 'cap_cmim']
     pins = [port.lower() for port in ports]
@@ -384,7 +386,7 @@ def draw_block(layout, name, ports, devices):
         if side:
             mirrored = side == 'left'
         else:
-            mirrored = kind == 'nmos' or kind == 'rppd' and heights[True] <= heights[False] + stacked
+            mirrored = kind.startswith('nmos') or kind == 'rppd' and heights[True] <= heights[False] + stacked
         placed.append((row, heights[mirrored], row_tracks, mirrored))
         heights[mirrored] += top + ROW_GAP
 
