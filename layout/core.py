@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0),
     'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0),
-    'NWell': (31, 0), 'ThickGateOx': (44, 0), 'PolyRes': (128, 0),
+    'NWell': (31, 0), 'ThickGateOx': (44, 0), 'PolyRes': (128, 0), 'Via2': (29, 0),
 }
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 SUPPLIES = ('avdd', 'vss')
@@ -38,6 +38,32 @@ TIE_REACH = 18.0
 CAP_GAP = 2.0
 CAP_STRAP = 6.0
 BLOCK_GAP = 6.0
+BAND_GAP = 2.0
+LANE_PITCH = 0.8
+RISER_SPACE = 0.5
+RAIL_WIDTH = 0.6
+EXIT = 1.0
+
+# Metal4 heights of the supply rails in every band, so that bands placed in a line join their rails
+RAILS = {'vss': 0.8, 'avdd': 2.0, 'dvdd': 3.2}
+
+# logic strip, left to right, with room kept after it for one shifter of each trim bit
+STRIP = ['xls2', 'xls1', 'gates', 'xls3']
+STRIP_SLOTS = 8
+STRIP_GAP = 3.0
+CHANNEL_PITCH = 0.8
+PIN_DEPTH = 1.0
+EDGE = 0.6
+WEST = ('in', 'vmid', 'ibias')
+EAST = ('lp', 'bp', 'hp')
+PINS = {
+    'in': ('INPUT', 'ANALOG'), 'vmid': ('INPUT', 'ANALOG'), 'ibias': ('INPUT', 'ANALOG'),
+    'lp': ('OUTPUT', 'ANALOG'), 'bp': ('OUTPUT', 'ANALOG'), 'hp': ('OUTPUT', 'ANALOG'),
+    'avdd': ('INOUT', 'POWER'), 'dvdd': ('INOUT', 'POWER'), 'vss': ('INOUT', 'GROUND'),
+    'enable': ('INPUT', 'SIGNAL'), 'boost': ('INPUT', 'SIGNAL'), 'hold': ('INPUT', 'SIGNAL'),
+    'enable_rb': ('OUTPUT', 'SIGNAL'), 'hold_rb': ('OUTPUT', 'SIGNAL'),
+}
+LEF_METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
 
 # each column bottom to top, where a+b interdigitates two devices, four joined devices make a quad,
 # joined resistors are interleaved between dummies and a capacitor takes the right column's width;
@@ -54,6 +80,9 @@ ROWS = {
         'right': ['xm5+xm9+xm19', 'xr5+xr9+xr19', 'xr6+xr21 xr14 xr16'],
     },
     'resistors': {'left': ['xr1+xr2']},
+    # bands, left to right
+    'lshift': {'band': ['xmn0', 'xmp0', 'xmn1 xmn2 xmn5 xmn3 xmn4', 'xmp1 xmp2 xmp3 xmp4']},
+    'gates': {'band': ['xmn1', 'xmp1', 'xmp2 xmp3', 'xmn2 xmn3']},
 }
 # an interdigitated pair with more fingers than this takes two rows in common centroid
 ROW_FINGERS = 16
@@ -267,7 +296,7 @@ def rows_of(devices, plan):
     return rows
 
 
-def draw_row(layout, name, units):
+def draw_row(layout, name, units, least=0.0):
     cell = layout.create_cell(name)
     kind, body = units[0]['kind'], units[0]['body']
     sides = {}
@@ -324,7 +353,7 @@ def draw_row(layout, name, units):
             terminals.append((item['top'], fingers[len(fingers) // 2], top + 0.4, True))
             reach = max(reach, top + 0.6 - active)
         x += child.dbbox().right + UNIT_GAP
-    length = x - UNIT_GAP + 0.5
+    length = max(x - UNIT_GAP + 0.5, least)
 
     top_y = {net: active + reach + 0.6 + TRACK_PITCH * k for k, net in enumerate(top_nets)}
     row_top = active + reach + 0.6 + TRACK_PITCH * (len(top_nets) - 1) + 1.0
@@ -461,6 +490,109 @@ def draw_block(layout, name, ports, devices):
     return cell
 
 
+class Risers:
+    """Metal3 verticals of several nets, kept apart wherever their heights overlap"""
+
+    def __init__(self, cell, blocked=None):
+        self.cell, self.placed, self.blocked = cell, [], blocked or db.Region()
+
+    def free(self, net, x, y1, y2, width=TRACK_WIDTH):
+        low, high = min(y1, y2), max(y1, y2)
+        for other, xo, a, b, wo in self.placed:
+            near = abs(x - xo) < (width + wo) / 2 + RISER_SPACE and low - 0.6 < b and a < high + 0.6
+            if near and (other != net or abs(x - xo) > 0.005):
+                return False
+        reach = width / 2 + RISER_SPACE
+        probe = db.DBox(x - reach, low - 0.6, x + reach, high + 0.6)
+        return not self.blocked.interacting(db.Region(probe.to_itype(self.cell.layout().dbu)))
+
+    def find(self, net, y1, y2, low, high, near, width=TRACK_WIDTH):
+        steps = range(round(low / 0.1), round(high / 0.1) + 1)
+        for x in sorted((grid(step * 0.1) for step in steps), key=lambda x: (abs(x - near), x)):
+            if self.free(net, x, y1, y2, width):
+                return x
+        raise SystemExit(f'{self.cell.name}: no room for a riser of {net} between x {low:.1f} and {high:.1f}')
+
+    def add(self, net, x, y1, y2, width=TRACK_WIDTH):
+        wire(self.cell, 'Metal3', x, y1, x, y2, width)
+        self.placed.append((net, x, min(y1, y2), max(y1, y2), width))
+
+
+def draw_band(layout, name, ports, devices, exits):
+    """rows side by side over one tie line, their tracks joined by Metal3 risers to Metal4 lanes"""
+    for device in devices.values():
+        if device['model'] not in PCELLS:
+            raise SystemExit(f'{name}: no band layout for {device["name"]} ({device["model"]})')
+    pins = {port.lower(): port for port in ports}
+    cell = layout.create_cell(name)
+    x, rows, segments = 0.0, [], []
+    for k, (_, entry) in enumerate(rows_of(devices, ROWS.get(name, {}))):
+        # room for a riser from every track of the row
+        count = len({net for item in entry for net in item['bottom']}) + len({item['top'] for item in entry})
+        count += 3 if entry[0]['kind'].startswith('pmos') else 2
+        row, top, row_tracks, _ = draw_row(layout, f'{name}_row{k}', entry, (TRACK_WIDTH + RISER_SPACE) * count + 0.8)
+        bbox = row.dbbox()
+        place(cell, row, x - bbox.left, 0.0)
+        length = max(track[3] for track in row_tracks) + 0.5
+        rows.append((x - bbox.left, x - bbox.left + length, top))
+        segments += [(net, y, x - bbox.left + x1, x - bbox.left + x2, len(rows) - 1)
+                     for net, y, x1, x2, _ in row_tracks]
+        x += bbox.width() + BAND_GAP
+    width, height = x - BAND_GAP, max(top for *_, top in rows)
+
+    # lanes, the rails at their own heights across the band and the other nets packed from the top down
+    count = Counter(net for net, *_ in segments)
+    joined = [net for net in dict.fromkeys(net for net, *_ in segments) if count[net] > 1 or net in pins]
+    lanes, levels = {}, []
+    for net in joined:
+        if net in RAILS:
+            lanes[net] = RAILS[net]
+            continue
+        used = [rows[segment[4]] for segment in segments if segment[0] == net]
+        low, high = min(row[0] for row in used), max(row[1] for row in used)
+        level = next((level for level in levels if level[1] + 1.0 < low), None)
+        if level is None:
+            level = [height - 0.8 - LANE_PITCH * len(levels), high]
+            if level[0] < max(RAILS.values()) + LANE_PITCH:
+                raise SystemExit(f'{name}: no room for the lane of {net}')
+            levels.append(level)
+        level[1] = high
+        lanes[net] = level[0]
+
+    # risers from each track to its lane, the exits of the ports beyond the band's edge
+    risers, reach = Risers(cell), {net: [] for net in joined}
+    for net, y, x1, x2, index in sorted(segments, key=lambda segment: segment[3] - segment[2]):
+        if net not in lanes:
+            continue
+        left, right = rows[index][:2]
+        xs = risers.find(net, y, lanes[net], left + 0.4, right - 0.4, (x1 + x2) / 2)
+        start, end = min(xs, x1), max(xs, x2)
+        if end - start < 0.3:
+            start, end = start - 0.15, end + 0.15
+        wire(cell, 'Metal2', start, y, end, y, TRACK_WIDTH)
+        via(cell, xs, y, 'Metal2', 'Metal3')
+        via(cell, xs, lanes[net], 'Metal3', 'Metal4')
+        risers.add(net, xs, y, lanes[net])
+        reach[net].append(xs)
+    for net, side in exits.items():
+        end = -EXIT if side == 'down' else height + EXIT
+        span = reach[net] or [width / 2]
+        xs = risers.find(net, lanes[net], end, 0.4, width - 0.4, sum(span) / len(span))
+        if xs not in reach[net]:
+            via(cell, xs, lanes[net], 'Metal3', 'Metal4')
+        risers.add(net, xs, lanes[net], end)
+        reach[net].append(xs)
+        label(cell, 'Metal3', pins[net], xs, end)
+    for net, y in lanes.items():
+        if net in RAILS:
+            wire(cell, 'Metal4', 0.0, y, width, y, RAIL_WIDTH)
+            if net in pins:
+                label(cell, 'Metal4', pins[net], 0.5, y)
+        else:
+            wire(cell, 'Metal4', min(reach[net]), y, max(reach[net]), y, TRACK_WIDTH)
+    return cell
+
+
 def draw_capacitors(layout, first, second, height):
     areas = [device['w'] * device['l'] for device in (first, second)]
     for counts in ((n, round(n * areas[1] / areas[0])) for n in range(1, 9)):
@@ -585,6 +717,273 @@ def draw_core(layout):
     return cell
 
 
+# macro
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+
+
+def spot(layout, x, y, reach=0.01):
+    return db.Region(db.DBox(x - reach, y - reach, x + reach, y + reach).to_itype(layout.dbu))
+
+
+def bus_of(cell):
+    """{net: Metal2 lane} of each port that a cell labels on its bus"""
+    layout = cell.layout()
+    metal = region(cell, 'Metal2').merged()
+    lanes = {}
+    for text in cell.shapes(layer(layout, 'Metal2.pin')).each():
+        if text.is_text():
+            point = text.text_dpos
+            lane = metal.interacting(spot(layout, point.x, point.y)).bbox().to_dtype(layout.dbu)
+            lanes[text.text_string.lower()] = (point.y, lane)
+    return lanes
+
+
+def ends_of(cell, metal):
+    return [(text.text_string.lower(), text.text_dpos.x, text.text_dpos.y)
+            for text in cell.shapes(layer(cell.layout(), metal + '.pin')).each() if text.is_text()]
+
+
+def gate_area(name, net):
+    """W L of the gates on a net of a subcircuit, its subcircuits included"""
+    ports, devices = read_subckt(name)
+    area = 0.0
+    for device in devices.values():
+        if device['model'] in PCELLS and device['nodes'][1] == net:
+            area += device['w'] * device['l']
+        elif device['model'] not in MODELS:
+            inner = read_subckt(device['model'])[0]
+            area += sum(gate_area(device['model'], port.lower())
+                        for port, node in zip(inner, device['nodes']) if node == net)
+    return area
+
+
+def draw_ring(cell, left, bottom, right, top):
+    layout = cell.layout()
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 1.0), (left, top - 1.0, right, top),
+                           (left, bottom + 1.0, left + 1.0, top - 1.0), (right - 1.0, bottom + 1.0, right, top - 1.0)):
+        tie = pcell(layout, 'ptap1', w=size(x2 - x1 if x2 - x1 < y2 - y1 else y2 - y1),
+                    l=size(max(x2 - x1, y2 - y1)))
+        if x2 - x1 > y2 - y1:
+            place(cell, tie, x2, y1, rotation=1)
+        else:
+            place(cell, tie, x1, y1)
+
+    # the pieces meet on diffusion, so their Metal1 is joined over each corner
+    for x, y in ((left, bottom), (right - 1.0, bottom), (left, top - 1.0), (right - 1.0, top - 1.0)):
+        box(cell, 'Metal1', x + 0.08, y - 0.5 if y > bottom else y + 0.16, x + 0.92, y + 1.5 if y == bottom else y + 0.84)
+
+
+def draw_top(layout, core, lshift):
+    ports, devices = read_subckt('zapkhn')
+    names = {port.lower(): port for port in ports}
+    gates = {key: device for key, device in devices.items() if device['model'] in PCELLS}
+    shifters = {key: device for key, device in devices.items() if device['model'] == 'lshift'}
+    others = [key for key, device in devices.items() if key not in gates and key not in shifters
+              and device['model'] != 'core']
+    if others:
+        raise SystemExit(f'zapkhn: no place in the macro for {", ".join(others)}')
+
+    # the top's own gates as one band, leaving down to the pins and the shifters' inputs, up to the core
+    outside = {net for key, device in devices.items() if key not in gates for net in device['nodes']} | set(names)
+    inner = list(dict.fromkeys(net for device in gates.values() for net in device['nodes'] if net in outside))
+    inputs = {device['nodes'][0] for device in shifters.values()}
+    exits = {net: 'down' if net in names or net in inputs else 'up' for net in inner if net not in RAILS}
+    band = {'gates': (draw_band(layout, 'gates', inner, gates, exits), {net: net for net in inner})}
+    shifter_ports = [port.lower() for port in read_subckt('lshift')[0]]
+    for key, device in shifters.items():
+        band[key] = (lshift, dict(zip(shifter_ports, device['nodes'])))
+    if set(band) - set(STRIP):
+        raise SystemExit(f'zapkhn: {", ".join(sorted(set(band) - set(STRIP)))} not in the strip plan')
+
+    cell = layout.create_cell('zapkhn')
+    place(cell, core, 0.0, 0.0)
+    outline = core.dbbox()
+    width = outline.right
+    core_ports = [port.lower() for port in read_subckt('core')[0]]
+    core_nets = dict(zip(core_ports, next(device for device in devices.values() if device['model'] == 'core')['nodes']))
+    lanes = {core_nets[port]: lane for port, lane in bus_of(core).items()}
+    blocked = region(core, 'Metal3')
+    landed = [via.bbox().center().to_dtype(layout.dbu) for via in region(core, 'Via2').each()]
+
+    # strip in x, every end that leaves a band in band coordinates
+    x, ends, placed = 2.5, [], []
+    for key in (key for key in STRIP if key in band):
+        child, nets = band[key]
+        bbox = child.dbbox()
+        placed.append((child, x - bbox.left))
+        ends += [(nets[port], x - bbox.left + xe, ye) for port, xe, ye in ends_of(child, 'Metal3')]
+        x += bbox.width() + STRIP_GAP
+    free = x
+    x += (STRIP_SLOTS - len(shifters)) * (lshift.dbbox().width() + STRIP_GAP)
+    if x > width - 2.5:
+        raise SystemExit(f'zapkhn: the strip needs {x:.1f} um and the core is {width:.1f} um wide')
+
+    # risers that cross the channel, each planned as if it spanned all of it
+    plan, bus = Risers(cell), Risers(cell, blocked)
+
+    def landing(net, lane, low, high, near, thickness=TRACK_WIDTH):
+        y, piece = lane
+        reach = 0.4 if thickness == TRACK_WIDTH else 1.0
+
+        # on the lane's own vias, or clear of them
+        links = [point.x for point in landed if piece.contains(point)]
+        steps = range(round(low / 0.1), round(high / 0.1) + 1)
+        for xs in sorted([grid(step * 0.1) for step in steps] + links, key=lambda xs: (abs(xs - near), xs)):
+            vias = [point for point in landed if abs(point.y - y) < piece.height() / 2 and abs(point.x - xs) < reach]
+            if any(abs(point.x - xs) > 0.005 for point in vias) or thickness != TRACK_WIDTH and vias:
+                continue
+            if piece.left + reach <= xs <= piece.right - reach and plan.free(net, xs, 0.0, 1.0, thickness) \
+                    and bus.free(net, xs, outline.bottom - 2.0, y - piece.height() / 2 - 0.7, thickness):
+                plan.placed.append((net, xs, 0.0, 1.0, thickness))
+                return xs
+        raise SystemExit(f'zapkhn: no way down from the {net} lane')
+
+    for net, xe, ye in ends:
+        if ye > 0:
+            plan.placed.append((net, xe, 0.0, 1.0, TRACK_WIDTH))
+    supplies = {net: landing(net, lanes[net], free, x, free, SUPPLY_WIDTH) for net in ('avdd', 'vss')}
+    supplies['dvdd'] = plan.find('dvdd', 0.0, 1.0, free, x, free, SUPPLY_WIDTH)
+    plan.placed.append(('dvdd', supplies['dvdd'], 0.0, 1.0, SUPPLY_WIDTH))
+
+    # channel tracks, strip nets on Metal2 and pins on Metal4
+    routes = {}
+    for net in dict.fromkeys(net for net, _, ye in ends if ye > 0):
+        xs = [xe for name, xe, ye in ends if name == net and ye > 0]
+        y, piece = lanes[net]
+        xl = landing(net, lanes[net], piece.left, piece.right, sum(xs) / len(xs))
+        routes[net] = ('Metal2', xs, xl, min(xs + [xl]), max(xs + [xl]))
+    for net in WEST + EAST:
+        y, piece = lanes[net]
+        xl = landing(net, lanes[net], piece.left, piece.right, piece.left if net in WEST else piece.right)
+        routes[net] = ('Metal4', [], xl, 0.0 if net in WEST else xl, xl if net in WEST else width)
+    levels, level_of = {'Metal2': [], 'Metal4': []}, {}
+    for net, (metal, _, _, low, high) in sorted(routes.items(), key=lambda item: item[1][3]):
+        level = next((k for k, end in enumerate(levels[metal]) if end + 1.0 < low), None)
+        if level is None:
+            level = len(levels[metal])
+            levels[metal].append(high)
+        levels[metal][level] = high
+        level_of[net] = level
+    count = max(len(found) for found in levels.values())
+
+    # heights, top to bottom: core bus, channel, ring, strip, ring, pins
+    track_y = [outline.bottom - 1.0 - CHANNEL_PITCH * k for k in range(count)]
+    ring_top = track_y[-1] - 1.0
+    base = ring_top - 2.0 - max(child.dbbox().top for child, _ in placed)
+    ring_bottom = base + min(child.dbbox().bottom for child, _ in placed) - 2.0
+    edge = ring_bottom - EDGE
+    for child, xc in placed:
+        place(cell, child, xc, base)
+    draw_ring(cell, 0.0, ring_bottom, width, ring_top)
+    pins = {}
+
+    # rails along the strip, the ground rail tied to the ring at both ends
+    for net, y in RAILS.items():
+        reach = 0.5 if net == 'vss' else 2.0
+        wire(cell, 'Metal4', reach, base + y, width - reach, base + y, RAIL_WIDTH)
+    for xs in (0.5, width - 0.5):
+        via(cell, xs, base + RAILS['vss'], 'Metal1', 'Metal4', columns=2, rows=2)
+
+    # supplies: AVDD and VSS from the core's lanes down to the rails, DVDD from its rail to the pin
+    for net in ('avdd', 'vss'):
+        y, piece = lanes[net]
+        via(cell, supplies[net], base + RAILS[net], 'Metal3', 'Metal4', columns=2, rows=2)
+        via(cell, supplies[net], y, 'Metal2', 'Metal3', columns=2, rows=2)
+        wire(cell, 'Metal3', supplies[net], base + RAILS[net], supplies[net], y, SUPPLY_WIDTH)
+        box(cell, 'Metal2', 0.0, y - piece.height() / 2, piece.left + 1.0, y + piece.height() / 2)
+        via(cell, 1.0, y, 'Metal2', 'Metal3', columns=2, rows=2)
+        pins[net] = ('Metal3', db.DBox(0.0, y - 0.9, 1.6, y + 0.9))
+    xs = supplies['dvdd']
+    via(cell, xs, base + RAILS['dvdd'], 'Metal3', 'Metal4', columns=2, rows=2)
+    wire(cell, 'Metal3', xs, base + RAILS['dvdd'], xs, edge + SUPPLY_WIDTH / 2, SUPPLY_WIDTH)
+    pins['dvdd'] = ('Metal3', db.DBox(xs - SUPPLY_WIDTH / 2, edge, xs + SUPPLY_WIDTH / 2, edge + PIN_DEPTH))
+
+    # channel routes
+    for net, (metal, xs, xl, low, high) in routes.items():
+        y, piece = lanes[net]
+        yt = track_y[level_of[net]]
+        via(cell, xl, y, 'Metal2', 'Metal3')
+        if metal == 'Metal2':
+            wire(cell, 'Metal2', low, yt, high, yt, TRACK_WIDTH)
+            for xe in xs:
+                ye = base + next(ye for name, xo, ye in ends if name == net and xo == xe)
+                wire(cell, 'Metal3', xe, ye, xe, yt, TRACK_WIDTH)
+                via(cell, xe, yt, 'Metal2', 'Metal3')
+            via(cell, xl, yt, 'Metal2', 'Metal3')
+        else:
+            via(cell, xl, yt, 'Metal3', 'Metal4')
+            far = 0.0 if net in WEST else width
+            wire(cell, 'Metal4', xl, yt, far + (TRACK_WIDTH / 2 if net in WEST else -TRACK_WIDTH / 2), yt, TRACK_WIDTH)
+            pins[net] = ('Metal4', db.DBox(min(far, far - PIN_DEPTH if far else PIN_DEPTH), yt - TRACK_WIDTH / 2,
+                                           max(far, PIN_DEPTH if not far else far), yt + TRACK_WIDTH / 2))
+        wire(cell, 'Metal3', xl, yt, xl, y, TRACK_WIDTH)
+
+    # below the strip: logic pins at the edge, and the shifters' inputs that the top's gates drive
+    down = {}
+    for net, xe, ye in ends:
+        if ye < 0:
+            down.setdefault(net, []).append(xe)
+    for net, xs in down.items():
+        if net in names:
+            for xe in xs:
+                wire(cell, 'Metal3', xe, base - EXIT, xe, edge + TRACK_WIDTH / 2, TRACK_WIDTH)
+                pins[net] = ('Metal3', db.DBox(xe - TRACK_WIDTH / 2, edge, xe + TRACK_WIDTH / 2, edge + PIN_DEPTH))
+        elif len(xs) > 1:
+            wire(cell, 'Metal2', min(xs), base - EXIT, max(xs), base - EXIT, TRACK_WIDTH)
+            for xe in xs:
+                via(cell, xe, base - EXIT, 'Metal2', 'Metal3')
+        else:
+            raise SystemExit(f'zapkhn: {net} leaves the strip and reaches nothing')
+
+    for net, (metal, pin) in pins.items():
+        box(cell, metal, pin.left, pin.bottom, pin.right, pin.top)
+        label(cell, metal, names[net], pin.center().x, pin.center().y)
+    missing = set(names) - set(pins)
+    if missing:
+        raise SystemExit(f'zapkhn: no pin for {", ".join(sorted(missing))}')
+
+    # the macro's lower left corner at the origin
+    cell.transform(db.DTrans(0.0, -edge))
+    return cell, {net: (metal, pin.moved(db.DVector(0.0, -edge))) for net, (metal, pin) in pins.items()}
+
+
+def write_lef(cell, pins, path):
+    layout = cell.layout()
+    bbox = cell.dbbox()
+    lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '', f'MACRO {cell.name}', '  CLASS BLOCK ;',
+             f'  ORIGIN {-bbox.left:g} {-bbox.bottom:g} ;', f'  FOREIGN {cell.name} 0 0 ;',
+             f'  SIZE {bbox.width():.3f} BY {bbox.height():.3f} ;']
+    names = {port.lower(): port for port in read_subckt(cell.name)[0]}
+    for net, (metal, pin) in pins.items():
+        direction, use = PINS[net]
+        lines += [f'  PIN {names[net]}', f'    DIRECTION {direction} ;', f'    USE {use} ;']
+        area = gate_area(cell.name, net) if use not in ('POWER', 'GROUND') else 0.0
+        if area:
+            lines.append(f'    ANTENNAGATEAREA {area:.4f} ;')
+        lines += ['    PORT', f'      LAYER {metal} ;',
+                  f'        RECT {pin.left:.3f} {pin.bottom:.3f} {pin.right:.3f} {pin.top:.3f} ;', '    END',
+                  f'  END {names[net]}']
+
+    # every other piece of metal, merged on its layer
+    lines.append('  OBS')
+    for metal in LEF_METALS:
+        shapes = region(cell, metal).merged()
+        for net, (pin_metal, pin) in pins.items():
+            if pin_metal == metal:
+                shapes -= db.Region(pin.to_itype(layout.dbu))
+        if shapes.is_empty():
+            continue
+        lines.append(f'    LAYER {metal} ;')
+        for piece in shapes.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            found = piece.bbox().to_dtype(layout.dbu)
+            lines.append(f'      RECT {found.left:.3f} {found.bottom:.3f} {found.right:.3f} {found.top:.3f} ;')
+    lines += ['  END', f'END {cell.name}', '', 'END LIBRARY', '']
+    with open(path, 'w') as lef:
+        lef.write('\n'.join(lines))
+
+
 def snapshot(gds, png, width, height):
     import pya
     view = pya.LayoutView()
@@ -603,13 +1002,18 @@ def main():
     out = os.path.join(ROOT, 'build', 'layout')
     os.makedirs(out, exist_ok=True)
     core = draw_core(layout)
-    for cell in (layout.cell('ddcc'), core):
+    ports, devices = read_subckt('lshift')
+    lshift = draw_band(layout, 'lshift', ports, devices, {'in': 'down', 'out': 'up', 'outb': 'up'})
+    top, pins = draw_top(layout, core, lshift)
+    for cell in (layout.cell(name) for name in ('ddcc', 'bias', 'lshift', 'core', 'zapkhn')):
         cell.write(os.path.join(out, f'{cell.name}.gds'))
         print(f'{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um')
+    write_lef(top, pins, os.path.join(out, 'zapkhn.lef'))
+    print(f'zapkhn: {top.dbbox().area() / core.dbbox().area() - 1:+.1%} on the core')
 
     # pictures only inside KLayout, where -rd doc=doc names their folder
     if 'doc' in globals():
-        for cell in (layout.cell('ddcc'), core):
+        for cell in (layout.cell('ddcc'), core, top):
             bbox = cell.dbbox()
             snapshot(os.path.join(out, f'{cell.name}.gds'), os.path.join(ROOT, doc, f'layout_{cell.name}.png'),
                      round(600 * min(1.0, bbox.width() / bbox.height())),
