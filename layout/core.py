@@ -53,7 +53,7 @@ STRIP_SLOTS = 8
 STRIP_GAP = 3.0
 CHANNEL_PITCH = 0.8
 PIN_DEPTH = 1.0
-EDGE = 0.6
+EDGE = 0.3
 WEST = ('in', 'vmid', 'ibias')
 EAST = ('lp', 'bp', 'hp')
 PINS = {
@@ -81,7 +81,7 @@ ROWS = {
     },
     'resistors': {'left': ['xr1+xr2']},
     # bands, left to right
-    'lshift': {'band': ['xmn0', 'xmp0', 'xmn1 xmn2 xmn5 xmn3 xmn4', 'xmp1 xmp2 xmp3 xmp4']},
+    'lshift': {'band': ['xmn0', 'xmp0', 'xmn1 xmn2 xmn5 xmn3 xmn4', 'xmp1 xmp2', 'xmp3 xmp4']},
     'gates': {'band': ['xmn1', 'xmp1', 'xmp2 xmp3', 'xmn2 xmn3']},
 }
 # an interdigitated pair with more fingers than this takes two rows in common centroid
@@ -514,6 +514,9 @@ class Risers:
         raise SystemExit(f'{self.cell.name}: no room for a riser of {net} between x {low:.1f} and {high:.1f}')
 
     def add(self, net, x, y1, y2, width=TRACK_WIDTH):
+        # a riser between two layers at one height still needs the minimum Metal3 area
+        if abs(y2 - y1) < 0.3:
+            y1, y2 = (y1 + y2) / 2 - 0.15, (y1 + y2) / 2 + 0.15
         wire(self.cell, 'Metal3', x, y1, x, y2, width)
         self.placed.append((net, x, min(y1, y2), max(y1, y2), width))
 
@@ -870,20 +873,25 @@ def draw_top(layout, core, lshift):
 
     # heights, top to bottom: core bus, channel, ring, strip, ring, pins
     track_y = [outline.bottom - 1.0 - CHANNEL_PITCH * k for k in range(count)]
+    rows = db.DBox()
+    for child, _ in placed:
+        for instance in child.each_inst():
+            if '_row' in instance.cell.name:
+                rows += instance.dbbox()
     ring_top = track_y[-1] - 1.0
-    base = ring_top - 2.0 - max(child.dbbox().top for child, _ in placed)
-    ring_bottom = base + min(child.dbbox().bottom for child, _ in placed) - 2.0
+    base = ring_top - 2.0 - rows.top
+    ring_bottom = base + rows.bottom - 2.0
     edge = ring_bottom - EDGE
     for child, xc in placed:
         place(cell, child, xc, base)
-    draw_ring(cell, 0.0, ring_bottom, width, ring_top)
+    draw_ring(cell, EDGE, ring_bottom, width - EDGE, ring_top)
     pins = {}
 
     # rails along the strip, the ground rail tied to the ring at both ends
     for net, y in RAILS.items():
-        reach = 0.5 if net == 'vss' else 2.0
+        reach = EDGE + (0.5 if net == 'vss' else 2.0)
         wire(cell, 'Metal4', reach, base + y, width - reach, base + y, RAIL_WIDTH)
-    for xs in (0.5, width - 0.5):
+    for xs in (EDGE + 0.5, width - EDGE - 0.5):
         via(cell, xs, base + RAILS['vss'], 'Metal1', 'Metal4', columns=2, rows=2)
 
     # supplies: AVDD and VSS from the core's lanes down to the rails, DVDD from its rail to the pin
@@ -906,6 +914,8 @@ def draw_top(layout, core, lshift):
         yt = track_y[level_of[net]]
         via(cell, xl, y, 'Metal2', 'Metal3')
         if metal == 'Metal2':
+            if high - low < 0.3:
+                low, high = low - 0.15, high + 0.15
             wire(cell, 'Metal2', low, yt, high, yt, TRACK_WIDTH)
             for xe in xs:
                 ye = base + next(ye for name, xo, ye in ends if name == net and xo == xe)
@@ -953,10 +963,11 @@ def write_lef(cell, pins, path):
     layout = cell.layout()
     bbox = cell.dbbox()
     lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '', f'MACRO {cell.name}', '  CLASS BLOCK ;',
-             f'  ORIGIN {-bbox.left:g} {-bbox.bottom:g} ;', f'  FOREIGN {cell.name} 0 0 ;',
+             f'  ORIGIN {-bbox.left + 0.0:.3f} {-bbox.bottom + 0.0:.3f} ;', f'  FOREIGN {cell.name} 0 0 ;',
              f'  SIZE {bbox.width():.3f} BY {bbox.height():.3f} ;']
     names = {port.lower(): port for port in read_subckt(cell.name)[0]}
-    for net, (metal, pin) in pins.items():
+    for net in names:
+        metal, pin = pins[net]
         direction, use = PINS[net]
         lines += [f'  PIN {names[net]}', f'    DIRECTION {direction} ;', f'    USE {use} ;']
         area = gate_area(cell.name, net) if use not in ('POWER', 'GROUND') else 0.0
