@@ -6,7 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= typ
 SEED ?= 0
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-LAYOUT := build/layout/ddcc.gds build/layout/core.gds
+GDS := $(foreach cell,ddcc bias lshift core zapkhn,build/layout/$(cell).gds)
+LAYOUT := $(GDS) build/layout/zapkhn.lef
 KLAYOUT_PYTHON = "$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
 
 .PHONY: all test pytest rules signoff sim wake mc handcalc plots layout drc lvs pex model-check sweep-thd duty-cycle flow seqbench
@@ -55,8 +56,8 @@ plots: all
 	$(VENV)/bin/pip install --quiet matplotlib
 	python3 -m zapkhn.plots build/signoff/zapkhn/spec doc
 
-# drawn core: GDS into build/layout/, pictures of ddcc and core into doc/
-# layout/core.py reads its devices from the spice/ netlists, so any of them redraws both cells
+# drawn cells and the macro's LEF into build/layout/, pictures of ddcc, core and zapkhn into doc/
+# layout/core.py reads its devices from the spice/ netlists, so any of them redraws every cell
 layout: $(LAYOUT)
 
 $(LAYOUT) &: layout/core.py $(wildcard spice/*.sp)
@@ -64,14 +65,15 @@ $(LAYOUT) &: layout/core.py $(wildcard spice/*.sp)
 
 lvs pex: $(LAYOUT)
 	signoff run signoff/zapkhn_core.toml --only $@
+	signoff run signoff/zapkhn_macro.toml --only $@
 
 # LU.b and the wide-line spacing by the own script, which the sign-off cannot run
 rules: $(LAYOUT)
-	$(KLAYOUT_PYTHON) layout/rules.py build/layout/ddcc.gds
-	$(KLAYOUT_PYTHON) layout/rules.py build/layout/core.gds
+	set -e; for gds in $(GDS); do $(KLAYOUT_PYTHON) layout/rules.py $$gds; done
 
 drc: rules
 	signoff run signoff/zapkhn_core.toml --only drc
+	signoff run signoff/zapkhn_macro.toml --only drc
 
 # model fitted to the extracted ddcc at one corner, its LP cutoff against the core and its wake
 model-check: all $(LAYOUT)
