@@ -51,9 +51,9 @@ RAILS = {'vss': 0.8, 'avdd': 2.0, 'dvdd': 3.2}
 STRIP = ['xls2', 'xls1', 'gates', 'xls3']
 STRIP_SLOTS = 8
 STRIP_GAP = 3.0
-CHANNEL_PITCH = 0.8
+CHANNEL_PITCH = 0.7
 PIN_DEPTH = 1.0
-EDGE = 0.3
+EDGE = 0.2
 WEST = ('in', 'vmid', 'ibias')
 EAST = ('lp', 'bp', 'hp')
 PINS = {
@@ -81,7 +81,7 @@ ROWS = {
     },
     'resistors': {'left': ['xr1+xr2']},
     # bands, left to right
-    'lshift': {'band': ['xmn0', 'xmp0', 'xmn1 xmn2 xmn5 xmn3 xmn4', 'xmp1 xmp2', 'xmp3 xmp4']},
+    'lshift': {'band': ['xmn0', 'xmp0', 'xmn1 xmn2 xmn5', 'xmn3 xmn4', 'xmp1 xmp2', 'xmp3 xmp4']},
     'gates': {'band': ['xmn1', 'xmp1', 'xmp2 xmp3', 'xmn2 xmn3']},
 }
 # an interdigitated pair with more fingers than this takes two rows in common centroid
@@ -296,7 +296,7 @@ def rows_of(devices, plan):
     return rows
 
 
-def draw_row(layout, name, units, least=0.0):
+def draw_row(layout, name, units, least=0.0, compact=False):
     cell = layout.create_cell(name)
     kind, body = units[0]['kind'], units[0]['body']
     sides = {}
@@ -320,7 +320,7 @@ def draw_row(layout, name, units, least=0.0):
 
     # lower tracks
     pmos = kind.startswith('pmos')
-    y = 4.1 if pmos else 1.0
+    y = (1.9 if compact else 4.1) if pmos else 1.0
     bottom_y = {net: y + 0.9 + TRACK_PITCH * k for k, net in enumerate(bottom_nets)}
     active = y + 0.9 + TRACK_PITCH * (len(bottom_nets) - 1) + 1.0
 
@@ -370,7 +370,11 @@ def draw_row(layout, name, units, least=0.0):
 
     # ties
     ties = [('ptap1', 'vss', 0.0)]
-    if pmos:
+    if pmos and compact:
+        # a band row is short enough for one well tie, and its substrate ties are the ring's
+        ties = [('ntap1', body, 0.9)]
+        box(cell, 'NWell', -1.0, 0.0, length + 1.0, row_top)
+    elif pmos:
         ties += [('ntap1', body, 3.1), ('ntap1', body, row_top - 0.1)]
         row_top += 1.9
         box(cell, 'NWell', -1.0, 2.2, length + 1.0, row_top)
@@ -533,7 +537,8 @@ def draw_band(layout, name, ports, devices, exits):
         # room for a riser from every track of the row
         count = len({net for item in entry for net in item['bottom']}) + len({item['top'] for item in entry})
         count += 3 if entry[0]['kind'].startswith('pmos') else 2
-        row, top, row_tracks, _ = draw_row(layout, f'{name}_row{k}', entry, (TRACK_WIDTH + RISER_SPACE) * count + 0.8)
+        row, top, row_tracks, _ = draw_row(layout, f'{name}_row{k}', entry, (TRACK_WIDTH + RISER_SPACE) * count + 0.8,
+                                           compact=True)
         bbox = row.dbbox()
         place(cell, row, x - bbox.left, 0.0)
         length = max(track[3] for track in row_tracks) + 0.5
@@ -872,15 +877,15 @@ def draw_top(layout, core, lshift):
     count = max(len(found) for found in levels.values())
 
     # heights, top to bottom: core bus, channel, ring, strip, ring, pins
-    track_y = [outline.bottom - 1.0 - CHANNEL_PITCH * k for k in range(count)]
+    track_y = [outline.bottom - CHANNEL_PITCH * (k + 1) for k in range(count)]
     rows = db.DBox()
     for child, _ in placed:
         for instance in child.each_inst():
             if '_row' in instance.cell.name:
                 rows += instance.dbbox()
-    ring_top = track_y[-1] - 1.0
-    base = ring_top - 2.0 - rows.top
-    ring_bottom = base + rows.bottom - 2.0
+    ring_top = track_y[-1] - CHANNEL_PITCH
+    base = ring_top - 1.6 - rows.top
+    ring_bottom = base + rows.bottom - 1.6
     edge = ring_bottom - EDGE
     for child, xc in placed:
         place(cell, child, xc, base)
