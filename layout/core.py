@@ -16,8 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0), 'Metal3': (30, 0),
-    'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0),
-    'NWell': (31, 0), 'ThickGateOx': (44, 0), 'PolyRes': (128, 0), 'Via2': (29, 0),
+    'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'Via2': (29, 0),
+    'NWell': (31, 0), 'ThickGateOx': (44, 0), 'PolyRes': (128, 0),
 }
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 SUPPLIES = ('avdd', 'vss')
@@ -371,7 +371,7 @@ def draw_row(layout, name, units, least=0.0, compact=False):
     # ties
     ties = [('ptap1', 'vss', 0.0)]
     if pmos and compact:
-        # a band row is short enough for one well tie, and its substrate ties are the ring's
+        # a PMOS row of a band is short enough for one well tie and needs no substrate tie
         ties = [('ntap1', body, 0.9)]
         box(cell, 'NWell', -1.0, 0.0, length + 1.0, row_top)
     elif pmos:
@@ -494,9 +494,8 @@ def draw_block(layout, name, ports, devices):
     return cell
 
 
+# Metal3 risers of several nets, a space apart wherever their heights overlap
 class Risers:
-    """Metal3 verticals of several nets, kept apart wherever their heights overlap"""
-
     def __init__(self, cell, blocked=None):
         self.cell, self.placed, self.blocked = cell, [], blocked or db.Region()
 
@@ -525,8 +524,8 @@ class Risers:
         self.placed.append((net, x, min(y1, y2), max(y1, y2), width))
 
 
+# rows side by side, their tracks joined by Metal3 risers to Metal4 lanes over the rows
 def draw_band(layout, name, ports, devices, exits):
-    """rows side by side over one tie line, their tracks joined by Metal3 risers to Metal4 lanes"""
     for device in devices.values():
         if device['model'] not in PCELLS:
             raise SystemExit(f'{name}: no band layout for {device["name"]} ({device["model"]})')
@@ -736,7 +735,6 @@ def spot(layout, x, y, reach=0.01):
 
 
 def bus_of(cell):
-    """{net: Metal2 lane} of each port that a cell labels on its bus"""
     layout = cell.layout()
     metal = region(cell, 'Metal2').merged()
     lanes = {}
@@ -754,7 +752,6 @@ def ends_of(cell, metal):
 
 
 def gate_area(name, net):
-    """W L of the gates on a net of a subcircuit, its subcircuits included"""
     ports, devices = read_subckt(name)
     area = 0.0
     for device in devices.values():
@@ -929,10 +926,9 @@ def draw_top(layout, core, lshift):
             via(cell, xl, yt, 'Metal2', 'Metal3')
         else:
             via(cell, xl, yt, 'Metal3', 'Metal4')
-            far = 0.0 if net in WEST else width
-            wire(cell, 'Metal4', xl, yt, far + (TRACK_WIDTH / 2 if net in WEST else -TRACK_WIDTH / 2), yt, TRACK_WIDTH)
-            pins[net] = ('Metal4', db.DBox(min(far, far - PIN_DEPTH if far else PIN_DEPTH), yt - TRACK_WIDTH / 2,
-                                           max(far, PIN_DEPTH if not far else far), yt + TRACK_WIDTH / 2))
+            far, near = (0.0, PIN_DEPTH) if net in WEST else (width, width - PIN_DEPTH)
+            wire(cell, 'Metal4', xl, yt, (far + near) / 2, yt, TRACK_WIDTH)
+            pins[net] = ('Metal4', db.DBox(min(far, near), yt - TRACK_WIDTH / 2, max(far, near), yt + TRACK_WIDTH / 2))
         wire(cell, 'Metal3', xl, yt, xl, y, TRACK_WIDTH)
 
     # below the strip: logic pins at the edge, and the shifters' inputs that the top's gates drive
