@@ -6,12 +6,16 @@
 * reference stack, IBIAS 20 uA, 0.15 V of rppd
 xm1 vbr vbr n1 VSS sg13_hv_nmos w=16u l=2u ng=2
 xr1 n1 VSS VSS rppd w=2u l=57.98u b=0
-xm2 IBIAS IBIAS vbr VSS sg13_hv_nmos w=16.8u l=2u ng=2
+xm2 vbc vbc vbr VSS sg13_hv_nmos w=16.8u l=2u ng=2
+
+* IBIAS opened in power-down, so a user's reference from AVDD stops
+* 8/0.45 um: 22 to 39 mV at 20 uA over the corners, 0.1 nA in OFF at ff 85 C
+xm37 IBIAS ENL vbc AVDD sg13_hv_pmos w=8u l=0.45u
 
 * VBP, 20 uA through a cascoded copy into a diode at the density of the class-AB source
 xm3 n3 vbr n3r VSS sg13_hv_nmos w=16u l=2u ng=2
 xr3 n3r VSS VSS rppd w=2u l=57.98u b=0
-xm4 VBP IBIAS n3 VSS sg13_hv_nmos w=8.4u l=2u
+xm4 VBP vbc n3 VSS sg13_hv_nmos w=8.4u l=2u
 xm5 VBP VBP p5 AVDD sg13_hv_pmos w=5.8u l=2u
 xr5 AVDD p5 VSS rppd w=1u l=56.22u b=0
 
@@ -33,7 +37,7 @@ xr11 n11 VSS VSS rppd w=1u l=68.6u b=0
 * VBPC, the same for the PMOS side, the floating replica in its own well like xm11 of ddcc
 xm12 n12 vbr n12r VSS sg13_hv_nmos w=16u l=2u ng=2
 xr12 n12r VSS VSS rppd w=2u l=57.98u b=0
-xm13 VBPC IBIAS n12 VSS sg13_hv_nmos w=8.4u l=2u
+xm13 VBPC vbc n12 VSS sg13_hv_nmos w=8.4u l=2u
 xm14 n14 n14 p14 AVDD sg13_hv_pmos w=5u l=0.47u
 xr14 AVDD p14 VSS rppd w=1u l=68.6u b=0
 xm15 VBPC VBPC n14 n14 sg13_hv_pmos w=25.6u l=0.7u ng=2
@@ -64,8 +68,8 @@ xm34 n24s BOOSTL VBN VSS sg13_hv_nmos w=1u l=0.45u
 xm35 n19s BOOSTH VBP AVDD sg13_hv_pmos w=1u l=0.45u
 xm36 n22 BOOSTH VBP AVDD sg13_hv_pmos w=1u l=0.45u
 
-* power-down, IBIAS shunted and every line to its off rail
-xm26 IBIAS ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
+* power-down, the reference diode and every line to its off rail
+xm26 vbc ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
 xm27 vbr ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
 xm28 VBN ENL VSS VSS sg13_hv_nmos w=2u l=0.45u
 xm29 VBNC ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
