@@ -6,15 +6,18 @@ zapkhn core ac response of LP, BP and HP, the drawn core alone
 .include ../spice/ddcc.sp
 .include ../spice/bias.sp
 .include ../spice/core.sp
+.include reference.sp
 
 * device under test supplies
 vavdd avdd 0 {vdd}
 
-* mid-rail through 10 ohm, reference current with 10 Mohm beside it
+* mid-rail through 10 ohm
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * input through 1 kohm
 vin in_source 0 dc 1.65 ac 1
@@ -40,14 +43,11 @@ rholdh_load holdh_load 0 1k
 rholdl_load holdl_load avdd_load 1k
 
 * LP, BP and HP each drive the IN pin of a complete second section
-iibias_lp_section 0 ibias_lp_section 20u
-ribias_lp_section ibias_lp_section 0 10meg
+xreference_lp_section ibias_lp_section avdd_load reference reference
 xlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp_section avdd_load 0 enh_load enl_load boosth_load boostl_load holdh_load holdl_load core
-iibias_bp_section 0 ibias_bp_section 20u
-ribias_bp_section ibias_bp_section 0 10meg
+xreference_bp_section ibias_bp_section avdd_load reference reference
 xbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp_section avdd_load 0 enh_load enl_load boosth_load boostl_load holdh_load holdl_load core
-iibias_hp_section 0 ibias_hp_section 20u
-ribias_hp_section ibias_hp_section 0 10meg
+xreference_hp_section ibias_hp_section avdd_load reference reference
 xhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp_section avdd_load 0 enh_load enl_load boosth_load boostl_load holdh_load holdl_load core
 
 .control

@@ -7,20 +7,22 @@
 .include ../spice/ddcc.sp
 .include ../spice/bias.sp
 .include ../spice/core.sp
+.include reference.sp
 
 vavdd avdd 0 {vdd}
 
-* mid-rail through 10 ohm, reference current with 10 Mohm beside it
+* mid-rail through 10 ohm
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * HP drives the IN pin of a second section, on a supply of its own, its control pins at
 * their ON levels through 1 kohm
 vavdd_load avdd_load 0 {vdd}
-iibias_load 0 ibias_load 20u
-ribias_load ibias_load 0 10meg
+xreference_load ibias_load avdd_load reference reference
 renh_load enh_load avdd_load 1k
 renl_load enl_load 0 1k
 rboosth_load boosth_load 0 1k

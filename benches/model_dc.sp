@@ -1,10 +1,14 @@
 zapkhn ddcc DC transfer for the model: Y1 alone, then Y1 with Y3 in antiphase as IN and LP move in the filter
 
+.include reference.sp
+
 vavdd avdd 0 {vdd}
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * U1 with R1, the HP load gate and its own bias, as in the model's ddcc bench
 vlogic_on enh 0 {vdd}
@@ -17,7 +21,7 @@ xcw1 hp 0 cparasitic c=20f
 
 * HP drives the IN pin of a second section
 vavdd_load avdd_load 0 {vdd}
-iibias_load 0 ibias_load 20u
+xreference_load ibias_load avdd_load reference reference
 xload hp lp_load bp_load hp_load vmid ibias_load avdd_load 0 avdd_load 0 0 avdd_load 0 avdd_load core
 
 * Y3 follows Y1 about 1.65 V with the gain of ey3, Y2 and Z held at mid-rail

@@ -52,9 +52,17 @@ def spiceinit(folder):
 
 
 def deck(folder, name, body, header, netlist):
-    lines = body.splitlines()
+    lines = [bench_include(line) for line in body.splitlines()]
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     (folder / f"{name}.sp").write_text(text)
+
+
+def bench_include(line):
+    """A bench's own .include names a file beside it in benches/, while the deck runs in the run folder."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+        return f".include {BENCHES / words[1]}"
+    return line
 
 
 def ngspice(folder, name):
