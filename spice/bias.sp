@@ -78,4 +78,11 @@ xm31 VBP ENH AVDD AVDD sg13_hv_pmos w=2u l=0.45u
 xm32 VBPC ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 xm33 n14 ENH AVDD AVDD sg13_hv_pmos w=1u l=0.45u
 
+* power-down, the nodes between two devices that are both off tied to VSS, so that OFF has one
+* operating point; held by leakage alone they stopped gmin and source stepping of the wake bench
+xm38 n3 ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm39 n12 ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm40 vbnd ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm41 n17 ENL VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 .ends bias
