@@ -7,9 +7,12 @@ vin in_source 0 dc 1.75
 rin in_source in 1k
 
 * bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD
+* EN rises 1 ns after a clock edge, the slowest phase, for both wakes
+* the 200 ns OFF between them clamps LP and pulls the bias lines to their rails, while
+* the nodes that only leakage moves in OFF still sit near their ON levels
 vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
-ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd})
+ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd} 811n {dvdd} 811.1n 0 1011n 0 1011.1n {dvdd})
 rclk clk_source clk_pad 50
 rrst rst_source rst_pad 50
 ren en_source en_pad 50
@@ -19,14 +22,15 @@ xen en en_pad dvdd 0 sg13g2_buf_2
 
 * sequencer
 abridge_in [clk rst_n en enable_rb hold_rb] [clk_d rst_n_d en_d enable_rb_d hold_rb_d] to_logic
-aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_d ready_d] zapkhn_seq
-abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac ready_dac] to_dvdd
+aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_n_d ready_d] zapkhn_seq
+* every bridge output is low in OFF, HOLD from the bridge inverted
+abridge_out [enable_d boost_d hold_n_d ready_d] [enable_dac boost_dac hold_n_dac ready_dac] to_dvdd
 .model zapkhn_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zapkhn_seq.vvp"] delay=100p
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
-.model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
+.model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=100p t_fall=100p
 xenable enable enable_dac dvdd 0 sg13g2_buf_2
 xboost boost boost_dac dvdd 0 sg13g2_buf_2
-xhold hold hold_dac dvdd 0 sg13g2_buf_2
+xhold hold hold_n_dac dvdd 0 sg13g2_inv_2
 xready ready ready_dac dvdd 0 sg13g2_buf_2
 xready_load ready_load ready dvdd 0 sg13g2_buf_1
 
@@ -36,11 +40,7 @@ xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 .save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbnc) v(xdut.xcore.vbpc)
 
 .control
-* the sequencer's outputs are unknown at the operating point, so the bridges hold the
-* level-shifter inputs at half DVDD and their latches sit balanced; where gmin and source
-* stepping cannot leave that point, a transient in 10 ns steps finds the powered-down state
-optran 1 1 1 10n 5u 0
-tran 0.2n 0.8u
+tran 0.2n 1.75u
 let en = v(en)
 let boost = v(boost)
 let hold = v(hold)

@@ -10,23 +10,26 @@ zapkhn wake with EN raised before AVDD, DVDD up, AVDD ramped from 0.3 to 1.3 us
 .include ../spice/lshift.sp
 .include ../spice/core.sp
 .include ../spice/zapkhn.sp
+.include reference.sp
 
 * DVDD up, AVDD and everything referred to it ramped together
 vdvdd dvdd 0 {dvdd}
 vavdd avdd 0 pwl(0 0 0.3u 0 1.3u {vdd})
 vmid_source vmid_source 0 pwl(0 0 0.3u 0 1.3u 1.65)
 rvmid vmid_source vmid 10
-iibias 0 ibias pwl(0 0 0.3u 0 1.3u 20u)
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own that ramps with AVDD
+vreference reference 0 pwl(0 0 0.3u 0 1.3u {vdd})
+xreference ibias avdd reference reference
 vin in_source 0 pwl(0 0 0.3u 0 1.3u 1.75)
 rin in_source in 1k
 
 * second sections as loads, on supplies of their own that ramp with AVDD
 vavdd_load avdd_load 0 pwl(0 0 0.3u 0 1.3u {vdd})
 vdvdd_load dvdd_load 0 {dvdd}
-iibias_section 0 ibias_section pwl(0 0 0.3u 0 1.3u 20u)
-iibias_bp_section 0 ibias_bp_section pwl(0 0 0.3u 0 1.3u 20u)
-iibias_hp_section 0 ibias_hp_section pwl(0 0 0.3u 0 1.3u 20u)
+xreference_section ibias_section avdd_load reference reference
+xreference_bp_section ibias_bp_section avdd_load reference reference
+xreference_hp_section ibias_hp_section avdd_load reference reference
 xsection lp lp2 bp2 hp2 vmid ibias_section avdd_load dvdd_load 0 dvdd_load 0 0 section_enable_rb section_hold_rb zapkhn
 xbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp_section avdd_load dvdd_load 0 dvdd_load 0 0 bp_section_enable_rb bp_section_hold_rb zapkhn
 xhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp_section avdd_load dvdd_load 0 dvdd_load 0 0 hp_section_enable_rb hp_section_hold_rb zapkhn
@@ -44,14 +47,15 @@ xen en en_pad dvdd 0 sg13g2_buf_2
 
 * sequencer
 abridge_in [clk rst_n en enable_rb hold_rb] [clk_d rst_n_d en_d enable_rb_d hold_rb_d] to_logic
-aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_d ready_d] zapkhn_seq
-abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac ready_dac] to_dvdd
+aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_n_d ready_d] zapkhn_seq
+* every bridge output is low in OFF, HOLD from the bridge inverted
+abridge_out [enable_d boost_d hold_n_d ready_d] [enable_dac boost_dac hold_n_dac ready_dac] to_dvdd
 .model zapkhn_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zapkhn_seq.vvp"] delay=100p
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
-.model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
+.model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=100p t_fall=100p
 xenable enable enable_dac dvdd 0 sg13g2_buf_2
 xboost boost boost_dac dvdd 0 sg13g2_buf_2
-xhold hold hold_dac dvdd 0 sg13g2_buf_2
+xhold hold hold_n_dac dvdd 0 sg13g2_inv_2
 xready ready ready_dac dvdd 0 sg13g2_buf_2
 xready_load ready_load ready dvdd 0 sg13g2_buf_1
 
@@ -61,7 +65,6 @@ xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 .save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbnc) v(xdut.xcore.vbpc)
 
 .control
-optran 0 0 0 10n 5u 0
 tran 0.2n 2.4u
 let half = 0.6
 meas tran ready_at when v(ready)=half rise=1

@@ -34,9 +34,9 @@ xrst rst_n rst_pad dvdd 0 sg13g2_buf_2
 abridge_in [clk rst_n en enable_rb_seq hold_rb_seq enable boost hold ready lp_flag]
 + [clk_d rst_n_d en_d enable_rb_d hold_rb_d enable_in boost_in hold_in ready_in lp_settled] to_logic
 abench [clk_d rst_n_d en_d enable_rb_d hold_rb_d enable_in boost_in hold_in ready_in lp_settled]
-+ [enable_d boost_d hold_d ready_d en_drive rst_drive
++ [enable_d boost_d hold_n_d ready_d en_drive rst_drive
 + enable_rb_pass_d enable_rb_high_d hold_rb_pass_d hold_rb_high_d done_d] zapkhn_seq_bench
-abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac ready_dac] to_dvdd
+abridge_out [enable_d boost_d hold_n_d ready_d] [enable_dac boost_dac hold_n_dac ready_dac] to_dvdd
 .model zapkhn_seq_bench d_cosim simulation="ivlng" sim_args=["./zapkhn_seq_bench.vvp"] delay=100p
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
 .model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
@@ -44,7 +44,7 @@ abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac rea
 * output buffers and the READY load
 xenable enable enable_dac dvdd 0 sg13g2_buf_2
 xboost boost boost_dac dvdd 0 sg13g2_buf_2
-xhold hold hold_dac dvdd 0 sg13g2_buf_2
+xhold hold hold_n_dac dvdd 0 sg13g2_inv_2
 xready ready ready_dac dvdd 0 sg13g2_buf_2
 xready_load ready_load ready dvdd 0 sg13g2_buf_1
 

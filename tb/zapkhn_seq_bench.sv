@@ -16,7 +16,8 @@ module zapkhn_seq_bench (
   assign {clk, rst_n, en, enable_rb, hold_rb,
           enable_pin, boost_pin, hold_pin, ready_pin, lp_settled} = pins_in;
 
-  assign pins_out = {enable, boost, hold, ready, en_drive, rst_drive,
+  // HOLD leaves inverted, as from zapkhn_seq_cosim, and the bench's inverting driver restores it
+  assign pins_out = {enable, boost, ~hold, ready, en_drive, rst_drive,
                      enable_rb_pass, enable_rb_high, hold_rb_pass, hold_rb_high, done};
 
   zapkhn_seq sequencer (

@@ -6,6 +6,8 @@ module zapkhn_seq_cosim (
   output logic [3:0] pins_out
 );
 
+  logic hold;
+
   zapkhn_seq sequencer (
     .CLK       (pins_in[4]),
     .RST_N     (pins_in[3]),
@@ -14,8 +16,12 @@ module zapkhn_seq_cosim (
     .HOLD_RB   (pins_in[0]),
     .ENABLE    (pins_out[3]),
     .BOOST     (pins_out[2]),
-    .HOLD      (pins_out[1]),
+    .HOLD      (hold),
     .READY     (pins_out[0])
   );
+
+  // HOLD leaves inverted, so that every output is low in OFF: d_cosim holds its outputs
+  // at zero for the operating point, and the bench's inverting driver restores HOLD
+  assign pins_out[1] = ~hold;
 
 endmodule

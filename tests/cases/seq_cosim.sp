@@ -20,8 +20,9 @@ xen en en_pad dvdd 0 sg13g2_buf_2
 * sequencer
 abridge_in [clk rst_n en] [clk_d rst_n_d en_d] to_logic
 abridge_rb [enable_rb hold_rb] [enable_rb_d hold_rb_d] to_logic
-aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_d ready_d] zapkhn_seq
-abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac ready_dac] to_dvdd
+aseq [clk_d rst_n_d en_d enable_rb_d hold_rb_d] [enable_d boost_d hold_n_d ready_d] zapkhn_seq
+* HOLD leaves the sequencer inverted, so every bridge output is low in OFF
+abridge_out [enable_d boost_d hold_n_d ready_d] [enable_dac boost_dac hold_n_dac ready_dac] to_dvdd
 .model zapkhn_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zapkhn_seq.vvp"] delay=100p
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p
 .model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
@@ -29,7 +30,7 @@ abridge_out [enable_d boost_d hold_d ready_d] [enable_dac boost_dac hold_dac rea
 * output buffers
 xenable enable enable_dac dvdd 0 sg13g2_buf_2
 xboost boost boost_dac dvdd 0 sg13g2_buf_2
-xhold hold hold_dac dvdd 0 sg13g2_buf_2
+xhold hold hold_n_dac dvdd 0 sg13g2_inv_2
 xready ready ready_dac dvdd 0 sg13g2_buf_2
 
 * readbacks in place of the shifters, one gate load each
