@@ -254,6 +254,52 @@ def test_wake_ready_missing():
         measure.wake(time, en, np.zeros_like(time), lp)
 
 
+# two wakes with an OFF between them
+
+def two_wakes(first, second, fall=1.0e-6, end=2.0e-6):
+    """Two wake records of wake_record joined at an EN fall, the second shifted by its start."""
+    time, en, ready, lp = wake_record(ready=first[1], tau=first[0], end=end - fall)
+    later = dict(zip(("time", "en", "ready", "lp"), wake_record(ready=second[1], tau=second[0], end=end - fall)))
+    keep = time < fall
+    return (np.concatenate([time[keep], later["time"] + fall]), np.concatenate([en[keep], later["en"]]),
+            np.concatenate([ready[keep], later["ready"]]), np.concatenate([lp[keep], later["lp"]]))
+
+
+def test_wake_spans():
+    time, en, _, _ = two_wakes((50e-9, 300e-9), (50e-9, 300e-9))
+    spans = measure.wake_spans(time, en)
+    assert len(spans) == 2
+    assert time[spans[0].stop - 1] < 1e-6 <= time[spans[1].start]
+
+
+@pytest.mark.parametrize("first, second", [((50e-9, 300e-9), (30e-9, 400e-9)), ((30e-9, 400e-9), (50e-9, 300e-9))])
+def test_wake_pair_takes_the_worse(first, second):
+    figures = measure.wake_pair(*two_wakes(first, second))
+    for number, (tau, ready) in enumerate((first, second), start=1):
+        assert figures[f"ready{number}_ns"] == pytest.approx((ready - 100e-9) * 1e9, abs=1e-6)
+        assert figures[f"lp_settle{number}_ns"] == pytest.approx(tau * 1e9 * np.log(100), abs=0.05)
+    assert figures["ready_ns"] == pytest.approx(300, abs=1e-6)
+    assert figures["lp_settle_ns"] == pytest.approx(50 * np.log(100), abs=0.05)
+    assert figures["lp_at_ready_pct"] == pytest.approx(100 * np.exp(-4), rel=1e-3)
+
+
+def test_wake_pair_one_wake():
+    with pytest.raises(ValueError, match="the record holds 1"):
+        measure.wake_pair(*wake_record())
+
+
+def test_wake_spans_en_high_at_start():
+    time, en, _, _ = wake_record()
+    with pytest.raises(ValueError, match="rises 0 times"):
+        measure.wake_spans(time, 1.2 - en)
+
+
+def test_worst():
+    assert measure.worst([{"a": 1.0, "b": 5.0}, {"a": 2.0, "b": 4.0}]) == {"a": 2.0, "b": 5.0}
+    with pytest.raises(ValueError, match="no figures"):
+        measure.worst([])
+
+
 # bias lines after the boost
 
 def bias_record(lines, end=1.5e-6):

@@ -128,15 +128,63 @@ def test_post_loop_worst_in_other_order(tmp_path):
     assert figures["phase_margin_deg"] == figures["pm1_deg"] < figures["pm2_deg"]
 
 
-def test_post_wake():
-    result, figures = post("wake", os.path.join(CASES, "good"))
+# the wakes of the two-wake records in tests/cases/make_cases.py
+WAKE_A = {"ready_ns": 200, "lp_settle_ns": 50 * math.log(100), "lp_at_ready_pct": 100 * math.exp(-4)}
+WAKE_B = {"ready_ns": 240, "lp_settle_ns": 40 * math.log(100), "lp_at_ready_pct": 100 * math.exp(-6)}
+
+
+def numbered(name, number):
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}{number}_{unit}"
+
+
+@pytest.mark.parametrize("case, first, second", [("good", WAKE_A, WAKE_B), ("swapped", WAKE_B, WAKE_A)])
+def test_post_wake(case, first, second):
+    result, figures = post("wake", os.path.join(CASES, case))
     assert result.returncode == 0, result.stderr
-    assert figures["ready_ns"] == pytest.approx(200, abs=1e-3)
+    for number, wake in enumerate((first, second), start=1):
+        assert figures[numbered("ready_ns", number)] == pytest.approx(wake["ready_ns"], abs=1e-3)
+        assert figures[numbered("lp_settle_ns", number)] == pytest.approx(wake["lp_settle_ns"], abs=0.05)
+        assert figures[numbered("lp_at_ready_pct", number)] == pytest.approx(wake["lp_at_ready_pct"], rel=1e-3)
+    assert figures["ready_ns"] == pytest.approx(240, abs=1e-3)
     assert figures["lp_settle_ns"] == pytest.approx(50 * math.log(100), abs=0.05)
     assert figures["lp_at_ready_pct"] == pytest.approx(100 * math.exp(-4), rel=1e-3)
-    assert figures["bias_settle_ns"] == pytest.approx(30 * math.log(10), abs=0.05)
-    assert figures["bias_at_release_pct"] == pytest.approx(10 * math.exp(-100 / 30), rel=1e-3)
+    assert figures["bias_settle_ns"] == pytest.approx(35 * math.log(10), abs=0.05)
+    assert figures["bias_at_release_pct"] == pytest.approx(10 * math.exp(-110 / 35), rel=1e-3)
     assert figures["bias_tau_ns"] == pytest.approx(50, rel=1e-3)
+
+
+def wake_case(tmp_path, log=None, rows=None):
+    lines = open(os.path.join(CASES, "good", "wake.txt")).read().splitlines(keepends=True)
+    (tmp_path / "wake.txt").write_text("".join(lines if rows is None else lines[:rows]))
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    return str(tmp_path)
+
+
+GOOD_LOG = open(os.path.join(CASES, "good", "run.log")).read()
+
+
+@pytest.mark.parametrize("log, rows, message", [
+    (None, None, "run.log: No such file"),
+    ("", None, "no circuit line"),
+    (GOOD_LOG.replace("Circuit:", "Circ"), None, "no circuit line"),
+    (GOOD_LOG.replace("Note: Dynamic gmin stepping completed", "Note: Transient op started"), None, "transient fallback"),
+    (GOOD_LOG, 400, "two wakes expected, the record holds 1"),
+    (GOOD_LOG, 480, "EN rises 0 times"),
+])
+def test_post_wake_fails(tmp_path, log, rows, message):
+    result, _ = post("wake", wake_case(tmp_path, log, rows))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_post_wake_fallback_case():
+    result, _ = post("wake", os.path.join(CASES, "fallback"))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "Transient op started" in result.stderr
 
 
 def test_post_mc():

@@ -136,6 +136,55 @@ def wake(time, en, ready, lp):
     }
 
 
+def wake_spans(time, en):
+    """Index slices of the wakes of a record, one for each EN rise.
+
+    A wake runs from the record's start or an EN fall to the next EN fall or the
+    record's end, and must hold exactly one EN rise.
+    """
+    time, en = _pair(time, np.asarray(en, dtype=float))
+    high = en > np.max(en) / 2
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    bounds = [0, *falls.tolist(), len(time)]
+    spans = []
+    for first, stop in zip(bounds[:-1], bounds[1:]):
+        count = np.count_nonzero((rises > first) & (rises < stop))
+        if count != 1:
+            raise ValueError(f"EN rises {count} times between {time[first] * 1e9:.4g} and "
+                             f"{time[stop - 1] * 1e9:.4g} ns, where a wake has one rise")
+        spans.append(slice(first, stop))
+    return spans
+
+
+def wake_pair(time, en, ready, lp):
+    """Return ready_ns, lp_settle_ns and lp_at_ready_pct of a record of two wakes.
+
+    Each figure is the worse of the two wakes. Each wake's own figures follow with
+    its number before the unit (ready1_ns, ready2_ns).
+    """
+    time, lp = _pair(time, lp)
+    en = np.asarray(en, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    spans = wake_spans(time, en)
+    if len(spans) != 2:
+        raise ValueError(f"two wakes expected, the record holds {len(spans)}")
+    each = [wake(time[span], en[span], ready[span], lp[span]) for span in spans]
+    figures = worst(each)
+    for number, found in enumerate(each, start=1):
+        for name, value in found.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}{number}_{unit}"] = value
+    return figures
+
+
+def worst(figures):
+    """Largest value of each figure over a list of dicts with the same names."""
+    if not figures:
+        raise ValueError("no figures to compare")
+    return {name: max(found[name] for found in figures) for name in figures[0]}
+
+
 def bias_settle(time, boost, hold, lines, fit_span=20e-9):
     """Return bias_settle_ns, bias_at_release_pct and bias_tau_ns of the bias lines.
 

@@ -34,6 +34,9 @@ CONVEYOR_PINS = [
 SHARED_NETS = {"AVDD", "VSS", "VBN", "VBP", "VBNC", "VBPC", "ENH", "ENL"}
 WIRED_NETS = ("BP", "LP", "BPZ", "LPZ", "HP", "X2")
 
+# ngspice's note when gmin and source stepping have failed and a transient makes up the operating point
+FALLBACK = "Transient op started"
+
 
 class BenchError(RuntimeError):
     pass
@@ -46,8 +49,7 @@ def spiceinit(folder):
     source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise BenchError(f"{source} is missing")
-    # where gmin and source stepping fail, the operating point falls back to a transient
-    text = source.read_text() + "\nset num_threads=1\noptran 1 1 1 10n 5u 0\n"
+    text = source.read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(text)
 
 
@@ -71,6 +73,9 @@ def ngspice(folder, name):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|fatal", log, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    if FALLBACK in log:
+        raise BenchError(f"the operating point of {name}.sp came from ngspice's transient fallback, "
+                         f"see {folder / (name + '.log')}")
     return log
 
 
@@ -293,7 +298,7 @@ def wake(folder, header, netlist):
         raise BenchError("d_cosim did not start the sequencer, see model_wake.log")
     time, v = wrdata.read(folder / "model_wake.txt", "time", ["en", "ready", "lp"])
 
-    figures = {name: f"{value:.4g}" for name, value in measure.wake(time, v["en"], v["ready"], v["lp"]).items()}
+    figures = {name: f"{value:.4g}" for name, value in measure.wake_pair(time, v["en"], v["ready"], v["lp"]).items()}
     figures["vshape"] = f"{terms['vshape']:.4g}"
     for name in ("even", "kcm", "kcm3"):
         figures[name] = f"{terms[name]:.4g}"

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 from zapkhn import measure, wrdata
@@ -38,11 +39,33 @@ def loop(folder, args):
 BIAS_LINES = ["vbn", "vbp", "vbnc", "vbpc"]
 
 
+# ngspice's note when gmin and source stepping have failed and a transient makes up the operating point
+FALLBACK = "Transient op started"
+
+
+def operating_point(folder):
+    """Fail unless the run's ngspice log shows an operating point that the transient fallback did not make."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as file:
+            log = file.read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    if not re.search(r"^Circuit: ", log, re.MULTILINE):
+        raise ValueError(f"{path}: no circuit line, so it is not the log of an ngspice run")
+    if FALLBACK in log:
+        raise ValueError(f"{path}: the operating point came from ngspice's transient fallback ('{FALLBACK}')")
+
+
 def wake(folder, args):
+    operating_point(folder)
     names = ["en", "boost", "hold", "ready", "lp"] + BIAS_LINES
     time, v = wrdata.read(os.path.join(folder, "wake.txt"), "time", names)
-    figures = measure.wake(time, v["en"], v["ready"], v["lp"])
-    figures.update(measure.bias_settle(time, v["boost"], v["hold"], {name: v[name] for name in BIAS_LINES}))
+    figures = measure.wake_pair(time, v["en"], v["ready"], v["lp"])
+    bias = [measure.bias_settle(time[span], v["boost"][span], v["hold"][span],
+                                {name: v[name][span] for name in BIAS_LINES})
+            for span in measure.wake_spans(time, v["en"])]
+    figures.update(measure.worst(bias))
     return figures
 
 

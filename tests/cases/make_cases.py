@@ -1,8 +1,12 @@
 """Writes the bench files under tests/cases/ in the format of ngspice wrdata.
 
-The files are committed together with this script, which was run once. The
-folder good/ holds one file a bench with known figures, and garbled/ and
-truncated/ hold broken copies of some of them.
+The files are committed together with this script, which writes them all
+again whenever it is run. The folder good/ holds one file a bench with known
+figures, and garbled/ and truncated/ hold broken copies of some of them. The
+wake record holds two wakes, and swapped/ holds the same wakes in the other
+order. Each folder with a wake record also holds the ngspice log that the wake
+post reads, and fallback/ holds a good record with the log of a run whose
+operating point came from the transient fallback.
 """
 
 import os
@@ -17,20 +21,51 @@ LP_GAIN = 0.98
 DC_GAIN = 1000.0
 POLE_LOW = 1e5
 POLES_HIGH = (60e6, 30e6)
-T_EN = 100e-9
-T_BOOST = 120e-9
-T_BOOST_END = 160e-9
-T_HOLD_END = 260e-9
-T_READY = 300e-9
-TAU = 50e-9
+# wake record: EN rises, falls for a short OFF and rises again
+EN_RISES = (100e-9, 1000e-9)
+EN_FALL = 800e-9
+RECORD_END = 1700e-9
+DVDD = 1.2
 STEP = 0.1
-# final level, error in parts, time constant and start of each line's decay
+CLAMP_TAU = 10e-9
+# edges of each wake from its EN rise, the LP time constant and that of the VBN line
+WAKE_A = {"boost": 20e-9, "boost_end": 60e-9, "hold_end": 160e-9, "ready": 200e-9, "tau": 50e-9, "vbn_tau": 30e-9}
+WAKE_B = {"boost": 30e-9, "boost_end": 70e-9, "hold_end": 180e-9, "ready": 240e-9, "tau": 40e-9, "vbn_tau": 35e-9}
+# final level, error in parts, time constant and start of each line's decay, which is BOOST
+# falling or, for vbpc, EN rising; None takes the wake's own VBN time constant
 BIAS_LINES = {
-    "vbn": (0.8, -0.1, 30e-9, T_BOOST_END),
-    "vbp": (2.3, 0.02, 50e-9, T_BOOST_END),
-    "vbnc": (1.95, 0.0, 1e-9, T_BOOST_END),
-    "vbpc": (1.0, -0.3, 20e-9, T_EN),
+    "vbn": (0.8, -0.1, None, "boost_end"),
+    "vbp": (2.3, 0.02, 50e-9, "boost_end"),
+    "vbnc": (1.95, 0.0, 1e-9, "boost_end"),
+    "vbpc": (1.0, -0.3, 20e-9, "en"),
 }
+LOG_HEAD = """
+Note: No compatibility mode selected!
+
+
+Circuit: * run at tt, 3.3 v, 27 c
+
+Reducing trtol to 1 for xspice 'A' devices
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using KLU as Direct Linear Solver
+"""
+LOG_GOOD = LOG_HEAD + """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 8751
+"""
+LOG_FALLBACK = LOG_HEAD + """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+
+No. of Data Rows : 8751
+"""
 OFFSET = 3.2e-3
 THD_FREQ = 1e6
 THD_AMPLITUDES = {"lp": (0.2, 0.002, 0.001), "bp": (0.15, 0.0, 0.0), "hp": (0.1, 0.0, 0.0005)}
@@ -68,19 +103,50 @@ def loop():
     return text("frequency", freq, gains)
 
 
-def wake():
-    edges = [T_EN, T_BOOST, T_BOOST_END, T_HOLD_END]
-    time = np.union1d(np.arange(0, 751) * 2e-9,
-                      [t + d for t in edges for d in (-0.5e-9, 0.5e-9)] + [T_READY - 0.25e-9, T_READY + 0.25e-9])
-    en = np.interp(time, [T_EN - 0.5e-9, T_EN + 0.5e-9], [0.0, 1.2])
-    boost = np.interp(time, [T_BOOST - 0.5e-9, T_BOOST + 0.5e-9, T_BOOST_END - 0.5e-9, T_BOOST_END + 0.5e-9],
-                      [0.0, 1.2, 1.2, 0.0])
-    hold = np.interp(time, [T_HOLD_END - 0.5e-9, T_HOLD_END + 0.5e-9], [1.2, 0.0])
-    ready = np.interp(time, [T_READY - 0.25e-9, T_READY + 0.25e-9], [0.0, 1.2])
-    lp = np.where(time > T_EN, STEP * (1 - np.exp(-(time - T_EN) / TAU)), 0.0)
+def ramp(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def wake(first, second):
+    edges = [(rise, values) for rise, values in zip(EN_RISES, (first, second))]
+    marks = [EN_FALL, EN_FALL + 1e-9]
+    for rise, values in edges:
+        marks += [rise] + [rise + values[name] for name in ("boost", "boost_end", "hold_end", "ready")]
+    points = np.concatenate([np.arange(0, round(RECORD_END / 2e-9) + 1) * 2e-9,
+                             [t + d for t in marks for d in (-0.5e-9, -0.25e-9, 0.25e-9, 0.5e-9)]])
+    # whole picoseconds, so that no two times print alike
+    time = np.unique(np.round(points * 1e12)) / 1e12
+    (rise1, wake1), (rise2, wake2) = edges
+
+    en = ramp(time, [(0, 0), (rise1 - 0.5e-9, 0), (rise1 + 0.5e-9, DVDD), (EN_FALL - 0.5e-9, DVDD),
+                     (EN_FALL + 0.5e-9, 0), (rise2 - 0.5e-9, 0), (rise2 + 0.5e-9, DVDD)])
+    boost = ramp(time, [(0, 0)] + [(rise + values[name] + d, level) for rise, values in edges
+                                   for name, d, level in (("boost", -0.5e-9, 0), ("boost", 0.5e-9, DVDD),
+                                                          ("boost_end", -0.5e-9, DVDD), ("boost_end", 0.5e-9, 0))])
+    hold = ramp(time, [(0, DVDD), (rise1 + wake1["hold_end"] - 0.5e-9, DVDD), (rise1 + wake1["hold_end"] + 0.5e-9, 0),
+                       (EN_FALL, 0), (EN_FALL + 1e-9, DVDD), (rise2 + wake2["hold_end"] - 0.5e-9, DVDD),
+                       (rise2 + wake2["hold_end"] + 0.5e-9, 0)])
+    ready = ramp(time, [(0, 0), (rise1 + wake1["ready"] - 0.25e-9, 0), (rise1 + wake1["ready"] + 0.25e-9, DVDD),
+                        (EN_FALL + 0.5e-9, DVDD), (EN_FALL + 1.5e-9, 0), (rise2 + wake2["ready"] - 0.25e-9, 0),
+                        (rise2 + wake2["ready"] + 0.25e-9, DVDD)])
+
+    # LP steps up in each wake and the clamps return it to mid-rail in OFF
+    lp = np.where(time > rise1, STEP * (1 - np.exp(-(time - rise1) / wake1["tau"])), 0.0)
+    at_fall = STEP * (1 - np.exp(-(EN_FALL - rise1) / wake1["tau"]))
+    off = at_fall * np.exp(-(time - EN_FALL) / CLAMP_TAU)
+    at_rise = at_fall * np.exp(-(rise2 - EN_FALL) / CLAMP_TAU)
+    lp = np.where(time > EN_FALL, off, lp)
+    lp = np.where(time > rise2, STEP + (at_rise - STEP) * np.exp(-(time - rise2) / wake2["tau"]), lp)
+
     vectors = {"en": en, "boost": boost, "hold": hold, "ready": ready, "lp": lp}
     for name, (final, error, tau, start) in BIAS_LINES.items():
-        vectors[name] = final * (1 + error * np.exp(-np.maximum(time - start, 0.0) / tau))
+        parts = []
+        for rise, values in edges:
+            begin = rise + (values["boost_end"] if start == "boost_end" else 0.0)
+            decay = values["vbn_tau"] if tau is None else tau
+            parts.append(final * (1 + error * np.exp(-np.maximum(time - begin, 0.0) / decay)))
+        vectors[name] = np.where(time < EN_FALL, parts[0], parts[1])
     return text("time", time, vectors)
 
 
@@ -105,9 +171,14 @@ def write(folder, name, content):
 
 
 def main():
-    good = {"ac.txt": ac(), "loop.txt": loop(), "wake.txt": wake(), "mc.txt": mc(), "thd.txt": thd()}
+    good = {"ac.txt": ac(), "loop.txt": loop(), "wake.txt": wake(WAKE_A, WAKE_B), "mc.txt": mc(), "thd.txt": thd(),
+            "run.log": LOG_GOOD}
     for name, content in good.items():
         write("good", name, content)
+    write("swapped", "wake.txt", wake(WAKE_B, WAKE_A))
+    write("swapped", "run.log", LOG_GOOD)
+    write("fallback", "wake.txt", good["wake.txt"])
+    write("fallback", "run.log", LOG_FALLBACK)
 
     # broken copies, one fault a file
     lines = good["ac.txt"].splitlines(keepends=True)
@@ -120,6 +191,7 @@ def main():
     lines = good["wake.txt"].splitlines(keepends=True)
     lines[500], lines[501] = lines[501], lines[500]
     write("garbled", "wake.txt", "".join(lines))
+    write("garbled", "run.log", LOG_GOOD)
     write("truncated", "thd.txt", good["thd.txt"][: len(good["thd.txt"]) // 2 + 20])
     write("truncated", "ac.txt", "")
 
