@@ -7,9 +7,9 @@ vin in_source 0 dc 1.75
 rin in_source in 1k
 
 * bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD
-* EN rises 1 ns after a clock edge, the slowest phase, for both wakes
-* the 200 ns OFF between them clamps LP and pulls the bias lines to their rails, while
-* the nodes that only leakage moves in OFF still sit near their ON levels
+* EN rises 1 ns after a clock edge, the slowest phase, in both wakes
+* the 200 ns OFF between them is a short duty-cycle gap of ten clocks, in which the ENABLE
+* readback reads low and LP and the bias lines reach their OFF levels
 vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
 ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd} 811n {dvdd} 811.1n 0 1011n 0 1011.1n {dvdd})
