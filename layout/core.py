@@ -72,7 +72,7 @@ ROWS = {
     'ddcc': {
         'left': ['xm14+xm17 xm10 xm12 xm21', 'xm1+xm2+xm4+xm5', 'xrs1+xrs2 xr3a+xr3b xr6a+xr6b', 'xm3a+xm3b',
                  'xm6a+xm6b'],
-        'right': ['xr13+xr15 xr14+xr17 xr12', 'xm13+xm15', 'xcc', 'xm11', 'xm9 xm19 xm20', 'xm7+xm8',
+        'right': ['xr13+xr15 xr14+xr17 xr12', 'xm13+xm15', 'xcc', 'xm11', 'xm9 xm19 xm20 xm22 xm23 xm24 xm25', 'xm7+xm8',
                   'xr7+xr8 xr9'],
     },
     'bias': {
