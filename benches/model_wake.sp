@@ -16,7 +16,7 @@ rin in_source in 1k
 * bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD, two wakes as in the wake bench
 vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
-ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd} 811n {dvdd} 811.1n 0 1011n 0 1011.1n {dvdd})
+ven en_source 0 pwl(0 0 111n 0 111.1n {dvdd} 851n {dvdd} 851.1n 0 1051n 0 1051.1n {dvdd})
 rclk clk_source clk_pad 50
 rrst rst_source rst_pad 50
 ren en_source en_pad 50
@@ -51,7 +51,7 @@ nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd dvdd 0 logic_high 0 0 hp_ena
 
 .control
 pre_osdi zapkhn.osdi
-tran 0.2n 1.75u
+tran 0.2n 1.79u
 let en = v(en)
 let ready = v(ready)
 let lp = v(lp) - v(vmid)

@@ -7,12 +7,12 @@ vin in_source 0 dc 1.75
 rin in_source in 1k
 
 * bench clock, reset and EN through 50 ohm and stdcell drivers on DVDD
-* EN rises 1 ns after a clock edge, the slowest phase, in both wakes
+* EN rises 1 ns after a clock edge, the slowest phase, in both wakes, the first three clocks after RST_N
 * the 200 ns OFF between them is a short duty-cycle gap of ten clocks, in which the ENABLE
 * readback reads low and LP and the bias lines reach their OFF levels
 vclk clk_source 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vrst rst_source 0 pwl(0 0 41n 0 41.1n {dvdd})
-ven en_source 0 pwl(0 0 71n 0 71.1n {dvdd} 811n {dvdd} 811.1n 0 1011n 0 1011.1n {dvdd})
+ven en_source 0 pwl(0 0 111n 0 111.1n {dvdd} 851n {dvdd} 851.1n 0 1051n 0 1051.1n {dvdd})
 rclk clk_source clk_pad 50
 rrst rst_source rst_pad 50
 ren en_source en_pad 50
@@ -40,7 +40,7 @@ xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 .save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbnc) v(xdut.xcore.vbpc)
 
 .control
-tran 0.2n 1.75u
+tran 0.2n 1.79u
 let en = v(en)
 let boost = v(boost)
 let hold = v(hold)

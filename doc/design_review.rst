@@ -5,7 +5,8 @@ The architecture of zapkhn was reviewed before design by reviewers who had no pa
 concrete cases through the plan. A second review of the plan added case S1. The change of the
 sequencer that makes OFF wait for ENABLE_RB was reviewed the same way, with Icarus runs of the RTL and
 of the flow's final netlist with plain readback delays D, and added cases T1 to T4. The review of the
-drawn core and of the follower amendment added cases from S10 on. Every finding below held
+drawn core and of the follower amendment added cases S10 to S19, and the review of the signed-off
+circuit with the amendment for the drawn macro added cases S20 to S27. Every finding below held
 for the plan and was accepted. The last column names the test or run that covers it, and says
 plainly where that test is not built yet.
 
@@ -49,7 +50,7 @@ plainly where that test is not built yet.
    * - R5
      - 50 um2 input devices used the whole offset allowance.
      - moderate
-     - Input devices of at least 65 um2 (67 um2 drawn), mirror loads of at least 50 um2 (56 um2).
+     - Input devices of at least 65 um2 (65 um2 drawn), mirror loads of at least 50 um2 (67 um2).
      - mc bench, row lp_offset, 30 samples.
    * - R6
      - A level shifter sized at ss 3.0 V does not flip at ss or sf, -40 C, DVDD 1.08 V and
@@ -116,15 +117,15 @@ plainly where that test is not built yet.
      - BOOST and HOLD end on one edge, so LP takes about -0.4 V and +0.25 V and is 2.99 % from final
        when READY rises at ff.
      - serious
-     - PAUSE state with BOOST off and HOLD on, eight clocks.
+     - PAUSE state with BOOST off and HOLD on, six clocks since S6.
      - wake bench at every corner, rows wake_ready, wake_settle and lp_at_ready.
    * - S4
      - At ff_cold the whole-circuit operating point fails, so ac and iq print nothing.
      - serious
      - The load DDCCs wired as integrators were replaced by whole second sections, as the
        specification asks, and the fixture's own supply parameters, which overrode every corner's,
-       were removed. The operating point then converges by gmin stepping at ff_cold. The transient
-       fallback stays set for runs where stepping fails, for the reason in the design notes.
+       were removed. The operating point then converges by gmin stepping at ff_cold. No bench or
+       configuration asks for the transient fallback any more (S21).
      - every bench printing its figures at ff_cold in the whole sign-off run.
    * - S5
      - ``make handcalc`` ended in ``|| true``, so a failed simulation passed.
@@ -184,8 +185,8 @@ plainly where that test is not built yet.
        build/layout/core.gds", because sim, wake, mc and handcalc built only ``all`` while
        signoff/zapkhn.toml simulates the drawn ddcc and core.
      - moderate
-     - The two GDS files are make targets of layout/core.py and the netlists in spice/, and every
-       target that simulates a drawn cell depends on them, so the layout is drawn at most once in a
+     - The GDS files and the LEF are make targets of layout/core.py and the netlists in spice/, and
+       every target that simulates a drawn cell depends on them, so the layout is drawn at most once in a
        make run and only when it is missing or out of date. layout/core.py now exits with status 1
        when it stops with a message, which KLayout had reported as success.
      - The README's commands, run once on fresh clones outside CI. ``make sim CORNER=typ`` drew the
@@ -196,8 +197,8 @@ plainly where that test is not built yet.
      - layout/rules.py measured LU.b and the wide-line spacing only in ``make drc``, which
        ``make test`` does not run, so a substrate tie moved 25 um away in the core script would land.
      - moderate
-     - ``make rules`` runs the script on build/layout/ddcc.gds and build/layout/core.gds and fails on
-       a violation or a missing or unreadable file. ``make test`` and ``make drc`` run it.
+     - ``make rules`` runs the script on every drawn GDS (ddcc, bias, lshift, core and zapkhn) and
+       fails on a violation or a missing or unreadable file. ``make test`` and ``make drc`` run it.
      - ``make test`` in CI. Outside CI the target failed, as it must, on a copy of layout/core.py
        with the row ties moved 25 um down (LU.b 42.4 um, six violations in ddcc), on a missing
        core.gds and on a truncated one.
@@ -209,9 +210,9 @@ plainly where that test is not built yet.
      - benches/ac_core.sp holds the core alone, its control pins tied to their ON levels through
        1 kohm, and LP, BP and HP each drive the IN pin of a second section built from a core with its
        own supply and IBIAS, so the run simulates the extracted core and nothing schematic.
-     - Row lp_cutoff of signoff/zapkhn_core.toml at five corners on the extracted core. It misses at
-       ss (7.57 MHz) and ff_cold (7.42 MHz) and stays open in signoff/pending. The layout fault
-       c2_unit_left_out is still caught by LVS of the core.
+     - Row lp_cutoff of signoff/zapkhn_core.toml at five corners on the extracted core, met at every
+       corner since the degenerated follower (S10). The layout fault c2_unit_left_out is caught by
+       LVS of the core.
    * - S15
      - Miller compensation gives each integrator a lead of omega0 R C_c through the Z copies, larger
        than the follower lag at the C_c that a fast crossover needs.
@@ -250,6 +251,70 @@ plainly where that test is not built yet.
        adds a diode and a copy at four times that current; the bias lines' time constant after BOOST
        is at most 23.6 ns, so PAUSE of six clocks covers five of them.
      - wake bench at five corners (ready_ns, lp_settle_ns, lp_at_ready_pct, bias_tau_ns).
+   * - S20
+     - In OFF the bias shunted the IBIAS pin to VSS, so a user's reference from AVDD kept drawing its
+       20 uA in power-down, twenty times the limit, while the benches' ideal source to ground hid it.
+     - serious
+     - An 8/0.45 um hv PMOS gated by ENL in series with the pin opens it in OFF, and the reference
+       diode behind it is pulled to VSS. The pin sits at @IBIAS_SS@ V at ss (@HEADROOM_SS@ V left to the
+       source at 3.0 V).
+     - Row pd_current at ff in signoff/zapkhn.toml and signoff/zapkhn_macro.toml, with the
+       reference's output leg on the device's AVDD (S22); the iq bench prints the pin's voltage and
+       the compliance left at every corner.
+   * - S21
+     - The wake rows started from an operating point that ngspice's transient fallback made up, with
+       the sequencer's outputs at DVDD/2, LP 1.6 V below VMID and EN 71 ns later.
+     - serious
+     - d_cosim sets its outputs to zero at the operating point, so the cosim wrapper returns HOLD
+       inverted and an sg13g2_inv_2 restores it, and every bridge output is low in OFF with RST_N low.
+       Nodes that only leakage held in OFF are tied to a rail: the pair sources of each ddcc to AVDD
+       and four bias nodes between two off devices to VSS. Gmin stepping then finds the OFF state.
+       EN rises three clocks after RST_N, and a second wake follows 200 ns of OFF. The wake post
+       fails a run whose log shows the transient fallback, and no bench or configuration asks for it.
+     - wake bench at five corners (rows wake_ready, wake_settle and lp_at_ready, each the worse of
+       the two wakes), whose logs show no transient operating point; the pytest cases of the wake
+       post with a log that shows the fallback.
+   * - S22
+     - A reference mirror with its diode leg on the device's AVDD counts its own 20 uA in the pd
+       bench, so pd_current would read about 20 uA.
+     - serious
+     - Every bench feeds IBIAS from a PMOS mirror whose diode leg and sink sit on a bench supply of
+       their own, with the output leg on the AVDD of the section that it feeds.
+     - Rows pd_current and active_current, both with the output leg counted.
+   * - S23
+     - A readback PMOS in an AVDD well would sit at a threshold above DVDD, so ENABLE_RB would never
+       read high and READY would never rise.
+     - serious
+     - Each NWell of the drawn macro is on the supply of the PMOS sources in it: the lv inverters and
+       the readback PMOS in DVDD wells, the latches and output inverters in AVDD wells.
+     - LVS of lshift and zapkhn in signoff/zapkhn_macro.toml (bulk terminals compared) and the wake
+       rows on the drawn macro.
+   * - S24
+     - A wake bench with a long OFF and a second wake would triple the longest run, a second copy in
+       the macro's configuration would take CI to 40 to 45 minutes, and a fallback would still pass.
+     - serious
+     - The DC OFF point is the long-sleep state, so EN rises a few clocks after RST_N; the rewake
+       runs in signoff/zapkhn.toml alone, and the macro's own row is pd_current at ff; a wake run
+       that needed the fallback fails (S21).
+     - The time of the whole CI run, @CI_TIME@ on a clean clone, and the wake logs.
+   * - S25
+     - The trim's off bits and sign switch pull f0_typ below 10.7 MHz at code 0.
+     - serious
+     - The fixed parts of C1 and C2 shrink by the code-0 residual measured on the extracted core.
+     - Not built yet: the cutoff trim comes after the drawn macro, and signoff/pending lists it.
+   * - S26
+     - Q moves by more than +-2 % at the low end of the trim range, which a bench that runs only the
+       chosen code and its neighbours never measures.
+     - moderate
+     - The trim bench runs codes -16 and +15 at typ as well.
+     - Not built yet, with the cutoff trim (signoff/pending).
+   * - S27
+     - LVS of the top would find no core to compare if the macro's configuration listed only lshift,
+       bias and zapkhn.
+     - moderate
+     - signoff/zapkhn_macro.toml lists ddcc, bias, lshift, core and zapkhn.
+     - LVS of the five cells in signoff/zapkhn_macro.toml, and its layout fault (a cross-coupled gate
+       of lshift on the wrong net) caught by LVS of lshift.
    * - T1
      - OFF waits for ENABLE_RB to read low, so after an EN low pulse shorter than the ENABLE readback
        delay D the wake starts up to one clock late. With EN low for 1 ns in ON, EN to READY was

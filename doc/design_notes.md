@@ -70,22 +70,16 @@ VMID in U2, both pairs are fully switched when BP is far from them, the follower
 their Y1/XS pairs, and neither integrator is fed back. With Y1 and Y2 sharing a pair each follower
 closes through its Y3/XS pair, and the ac and loop benches of the extracted core converge by gmin
 stepping at every corner.
-The first pairing is kept for that reason. The configuration still sets the transient fallback, for
-runs whose gmin and source stepping fail.
+The first pairing is kept for that reason.
 
 With the core extracted, the first whole sign-off run lost the wake figures at ss and ff_cold, where
 gmin and source stepping of the powered-down state ran until the bench's 30 minutes were gone, and one
-mismatch draw (seed 24), where stepping and the transient fallback after it both failed. Going straight
-to the transient operating point (optran 0 0 0 10n 5u 0 in the control block) found that draw's state
-in 51 s, with LP 4.05 mV from VMID, and the powered-down state of the wake bench at ss and ff_cold in
-about a minute. In the mismatch run, 10 ns steps then failed for the draw of seed 16 and 20 ns steps for
-6 of the 30 draws ('timestep too small'), while 5 ns steps converged for all 30 (|mean| + 3 sigma of
-14.3 mV, `signoff sim signoff/zapkhn.toml mc`, core extracted). The mismatch bench uses 5 ns steps and
-the wake bench 10 ns. That the operating point of this circuit depends on such a choice is an open
-weakness of the bench, not of a row. The wake bench now also raises EN at 71 ns in place of 211 ns, at the same phase of its clock,
-and ends at 0.8 us, to keep its run short. Its transient operating point is taken before the
-sequencer's outputs are defined, with HOLD low, so the record starts with LP up to 1.6 V from VMID until
-the OFF state asserts HOLD. At typ LP is back within 1 mV of VMID about 40 ns before EN rises.
+mismatch draw (seed 24), where stepping and the transient fallback after it both failed. For a time the
+configuration set the transient fallback in 10 ns steps, and the mismatch bench in 5 ns steps. Since
+the keepers on the boost islands, the OFF ties of the pair sources and bias nodes and the wake bench's
+OFF levels (see the notes below), no bench or configuration asks for the fallback. In one run of each
+bench at typ (wake also at ss) and in a 30-sample mismatch run at typ (`signoff sim signoff/zapkhn.toml
+mc -j 3`, extracted macro, |mean| + 3 sigma 14.6 mV) every operating point came from gmin stepping.
 
 ## Corner supplies overridden by the fixture
 
@@ -453,11 +447,44 @@ zero. The same leads then gave 0.64 to 1.07 dB, and with the inputs at 160 uA 0.
 
 ## Operating point of the wake bench
 
-Every bench converges by gmin stepping at every corner except wake, which starts from power-down:
-there the pair sources, the tails' rppd and the boost islands are held only by leakage, and gmin and
-source stepping fail at all five corners, also with the bridges' undefined level set to 0 in a
-trial run. The wake bench therefore keeps the transient fallback in 10 ns steps, which finds the
-powered-down state in a few seconds.
+Until the drawn macro, the wake bench's gmin and source stepping failed at all five corners, and
+ngspice's transient fallback made up its start: the sequencer's outputs at DVDD/2, LP 1.6 V below VMID
+and EN 71 ns later. Two causes stood behind it. d_cosim sets every output to zero for the operating
+point, so a dac_bridge's undefined level is never used, and HOLD arrived low, which left the clamps open
+and BP and LP floating. The cosim wrapper now returns HOLD inverted, and an sg13g2_inv_2 in each bench
+restores it, so every bridge output is low in OFF. With HOLD high, stepping still failed at typ on the
+extracted core, where the run log named a node inside xr21 as singular and the fallback stopped with
+'timestep too small'. In OFF the pair sources of each ddcc sat at 1.29 to 1.36 V, set by the input
+devices' subthreshold current against the off tails, and the bias nodes n3, n12, vbnd and n17 sat
+between two off devices (13 mV, 13 mV, 0.97 V and 51 mV). Tying these nodes by hand in the extracted
+netlist let dynamic gmin stepping converge at all five corners, while either group alone did not at typ.
+Each pair source now has a 1/0.45 um PMOS to AVDD, which holds the input devices off, and each of the
+four bias nodes a 1/0.45 um NMOS to VSS, all gated so that they are off in ON. The wake post fails a run
+whose log shows "Transient op started".
+
+## Reference shunted in power-down
+
+In OFF a 2/0.45 um NMOS shunted the IBIAS pin to VSS, so a user's reference from AVDD would have kept
+drawing its 20 uA in power-down, twenty times the limit. The benches fed IBIAS from an ideal source to
+ground and measured AVDD alone, so the pd bench read 4.0 nA at ff. An 8/0.45 um hv PMOS gated by ENL
+now opens the pin in OFF (22 to 39 mV at 20 uA over the corners, 0.1 nA of leakage at ff, 85 C, in small
+operating points of the bias alone), and the reference diode behind it is pulled to VSS. A bench
+mirror whose diode leg sat on the device's AVDD would have counted its own 20 uA, so each bench now
+feeds IBIAS from a PMOS mirror whose diode leg and sink sit on a bench supply of their own, with only
+the output leg on the AVDD of the section that it feeds. The 10 Mohm that stood beside the old source
+would have drawn 0.3 uA through the mirror in OFF and was removed.
+
+## Load and wiring of the drawn macro
+
+The first ac run on the drawn macro (`signoff sim signoff/zapkhn.toml ac --corner typ`, extracted
+macro) gave a BP centre of 10.61 MHz, under the 10.7 MHz of f0_typ, where the core alone had given
+10.79 MHz. The top cell's routes to the pins add wiring on BP, LP and HP, and each output drives the
+IN pin of a second section, whose route from the west edge beside VMID raised the pin's capacitance
+from 36 to 68 fF. C1 and C2 are drawn 2.2 % smaller in area (49.15 and 69.51 um square), as the plan's
+rule for the drawn capacitors asks (the total less the Z-node parasitics and the external load), which
+put the BP centre at 10.87 MHz. The same routes raised the coupling between BP and LP from 26 to 38.5 fF
+and added 9.8 fF from BP to HP, and the response error at ss_hot rose from 0.96 to 1.16 dB, with its
+largest point in LP at 41.8 MHz, where feed-through from BP lifts the skirt.
 
 ## Boost removal kicked the bias lines
 
@@ -472,3 +499,49 @@ end of its rppd, VBP's boost current comes from an rppd rather than from the ref
 line has its own diode at 100 uA. With WAKE at four clocks and PAUSE at six, the lines return with at
 most 17.6 ns on the schematic and 23.6 ns on the extracted core, and are within 0.22 % when the clamps
 open.
+
+## Floorplan of the macro
+
+The core keeps its drawing, and the logic strip runs along its south edge under the core's bus, with a
+routing channel between the bus and a continuous VSS ptap ring that encloses the strip, so the shifters'
+switching current returns to VSS at the strip. From west to east the strip holds the BOOST, ENABLE and
+HOLD shifters and a small cell with the HOLD input inverter and the two readback inverters, and room is
+left east of them for the five shifters of the cutoff trim. IN, VMID and IBIAS enter on the west edge,
+next to the bias and U1, and LP, BP and HP leave on the east edge beside the capacitor array, so that
+sections placed in a row cascade LP to IN with a short wire. The logic pins and DVDD sit on the south
+edge under the strip, AVDD and VSS on the core's supply lanes at the west edge. Pins are labelled on
+Metal3 (supplies and logic) and Metal4 (analog), and the macro holds no TopMetal2, so the integrator's
+grid can cross it. TopMetal1 is used over the capacitor array and for the plate and lead of the
+compensation cap_cmim inside each ddcc.
+
+Each NWell carries the supply of the PMOS sources in it: the lv input inverters and the readback PMOS
+sit in DVDD wells, the latch and output-inverter PMOS in AVDD wells, at least 1.8 um apart. LVS of
+lshift and zapkhn compares the bulk terminals, so a readback PMOS in an AVDD well would fail it.
+
+The bias became a cell of its own with a row plan in which each diode is interdigitated with the copies
+of its own finger width and length (xm1 with xm3 and xm12, xm2 with xm4 and xm13, xm5 with xm9 and the
+boost diode xm19), their source rppd interleaved between dummies. The diode and copy pairs of unlike
+finger or length (xm6 with xm21, xm7 with xm24) stand apart.
+
+## Drawing the macro
+
+The first bias plan left xr11, xr14 and xr16 to an automatic resistor row, and the bias grew to 176 um,
+taller than ddcc, so the capacitor array re-tiled to 8 and 16 units. Those resistors now join the
+planned rows, and the bias is 157 um tall. The pair-source pull-ups added to ddcc for the OFF state
+first took an automatic row of their own and made ddcc 10 um taller, with the same re-tiling; they now
+stand in the planned row of the other power-down PMOS.
+
+The single-finger lv rows of lshift were too short to hold a riser from each of their tracks, and the
+script stopped. Each band row is now drawn at least one riser pitch a track long.
+
+DRC found Metal2 and Metal3 under minimum area (M2.d, M3.d) on zero-length risers and channel tracks
+and on the single-cut Metal1 to Metal4 stacks of the ring, and two Via3 cuts overlapping (V3.a, V3.b)
+where an exit riser stood 0.1 um from another riser of its own net. Risers and tracks are now at least
+0.6 um long, the ring's stacks have 2 x 2 cuts, and risers of one net either coincide or keep the full
+space. The BOOSTH lane of the core's bus is a 1.3 um stub, and no landing on the 0.1 um grid missed the
+core's own Via2 there, so a landing now sits exactly on a lane's via or at least 0.4 um clear of it.
+
+The first macro was 16.4 % over the core, with a 30 um strip: its PMOS rows had their own substrate line
+and two well ties, and the whole latch stood in one row. The strip's PMOS rows now have one well tie and
+no substrate line, the latch pull-downs stand apart from the output inverters and the shifter PMOS in
+two rows, and the channel pitch is 0.7 um, which gives a 21.8 um strip and 11.9 % over the core.
