@@ -11,6 +11,12 @@ xdut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 
 .control
 op
+
+* IBIAS pin and the compliance left to the reference's output leg, at every corner
+let ibias_v = v(ibias)
+let ibias_headroom_v = v(avdd) - v(ibias)
+print ibias_v ibias_headroom_v
+
 ac dec 50 1k 200meg
 let lp = v(lp) / v(in)
 let bp = v(bp) / v(in)

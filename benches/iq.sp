@@ -13,13 +13,6 @@ tran 1n 1u
 meas tran iavdd avg i(vavdd) from=0.5u to=1u
 let avdd_ma = -iavdd * 1e3
 print avdd_ma
-
-* IBIAS pin and the compliance left to the reference's output leg
-meas tran ibias_level avg v(ibias) from=0.5u to=1u
-meas tran avdd_level avg v(avdd) from=0.5u to=1u
-let ibias_v = ibias_level
-let ibias_headroom_v = avdd_level - ibias_level
-print ibias_v ibias_headroom_v
 .endc
 
 .end
