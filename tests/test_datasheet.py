@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from zapkhn import datasheet
+from zapkhn.plots import netlist
 
 CASE = Path("tests/cases/datasheet")
 
@@ -28,3 +29,18 @@ def test_missing_run_folder_fails(monkeypatch, tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nlp_cutoff,typ,9.5,MHz,extracted\n")
     with pytest.raises(SystemExit, match="cells.spice"):
         datasheet.table(tmp_path, CASE / "limits.toml")
+
+
+@pytest.mark.parametrize("header, expected", [
+    ("* zapkhn, extracted by Magic\n* core, extracted by Magic\n", "extracted macro"),
+    ("* core, extracted by Magic\n", "extracted core"),
+    ("* lshift\n.subckt lshift IN OUT OUTB DVDD AVDD VSS\n", "schematic"),
+])
+def test_netlist_names_what_was_extracted(tmp_path, header, expected):
+    (tmp_path / "cells.spice").write_text("\n" + header)
+    assert netlist(tmp_path) == expected
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cells.spice"):
+        netlist(tmp_path)

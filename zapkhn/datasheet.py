@@ -34,7 +34,7 @@ def source(spec, bench, corner):
     if bench in SOURCES:
         return SOURCES[bench]
     folders = sorted((spec / bench).glob(f"{corner}_sample_*")) or [spec / bench / corner]
-    return "extracted" if netlist(folders[0]) == "extracted core" else "schematic"
+    return "schematic" if netlist(folders[0]) == "schematic" else "extracted"
 
 
 def table(spec, config):

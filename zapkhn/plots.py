@@ -21,11 +21,15 @@ LOGIC = ["en", "boost", "hold", "ready"]
 
 
 def netlist(run):
-    """How the run simulated the core: from its extraction or from its schematic."""
+    """How the run simulated the filter: the macro or the core from its extraction, or the schematic."""
     cells = run / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"plots: no {cells}")
-    return "extracted core" if "extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+    text = cells.read_text(errors="replace")
+    for name in ("zapkhn", "core"):
+        if f"* {name}, extracted by Magic" in text:
+            return "extracted macro" if name == "zapkhn" else "extracted core"
+    return "schematic"
 
 
 AC_CORNERS = {"typ": "typ", "ss_hot": "ss_hot (highest f0)", "ff_cold": "ff_cold (lowest f0)"}
