@@ -57,7 +57,7 @@ def wake(pyplot, runs, doc):
     time, found = wrdata.read(runs / "wake" / "typ" / "wake.txt", "time", LOGIC + ["lp"])
     start = measure.edge_time(time, found["en"], np.max(found["en"]) / 2)
     time = (time - start) * 1e9
-    shown = (time >= -20) & (time <= 900)
+    shown = (time >= -20) & (time <= 700)
     figure, (logic, signal) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100,
                                               gridspec_kw={"height_ratios": [3, 2]})
 
