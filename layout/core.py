@@ -56,6 +56,10 @@ PIN_DEPTH = 1.0
 EDGE = 0.2
 WEST = ('in', 'vmid', 'ibias')
 EAST = ('lp', 'bp', 'hp')
+
+# filter nets, never on neighbouring bus lanes
+SIGNALS = ('in', 'hp', 'bp', 'lp', 'bpz', 'lpz', 'x2')
+
 PINS = {
     'in': ('INPUT', 'ANALOG'), 'vmid': ('INPUT', 'ANALOG'), 'ibias': ('INPUT', 'ANALOG'),
     'lp': ('OUTPUT', 'ANALOG'), 'bp': ('OUTPUT', 'ANALOG'), 'hp': ('OUTPUT', 'ANALOG'),
@@ -705,14 +709,29 @@ def draw_core(layout):
     lanes, bus, y = [], {}, -4.0
     for net in sorted(spans, key=lambda net: (net not in SUPPLIES, min(spans[net]), net)):
         width = 2.0 if net in SUPPLIES else TRACK_WIDTH
-        free = [lane for lane in lanes if net not in SUPPLIES and lane['width'] == width
-                and lane['end'] + 2.0 < min(spans[net])]
+        low, high = min(spans[net]), max(spans[net])
+
+        def near(lane):
+            return net in SIGNALS and any(other in SIGNALS and start < high + 2.0 and low < end + 2.0
+                                          for other, start, end in lane['nets'])
+
+        def apart(k):
+            return not any(near(lane) for lane in lanes[max(k - 1, 0):k] + lanes[k + 1:k + 2])
+
+        free = [k for k, lane in enumerate(lanes) if net not in SUPPLIES and lane['width'] == width
+                and lane['end'] + 2.0 < low and apart(k)]
         if not free:
-            free = [{'y': y - width / 2, 'width': width}]
-            lanes.append(free[0])
+            # an empty lane between two filter nets
+            if lanes and near(lanes[-1]):
+                lanes.append({'y': y - width / 2, 'width': width, 'end': -math.inf, 'nets': []})
+                y -= width + 0.6
+            lanes.append({'y': y - width / 2, 'width': width, 'end': -math.inf, 'nets': []})
             y -= width + 0.6
-        free[0]['end'] = max(spans[net])
-        bus[net] = (free[0]['y'], width)
+            free = [len(lanes) - 1]
+        lane = lanes[free[0]]
+        lane['end'] = high
+        lane['nets'].append((net, low, high))
+        bus[net] = (lane['y'], width)
         wire(cell, 'Metal2', min(spans[net]) - 0.5, bus[net][0], max(spans[net]) + 0.5, bus[net][0], width)
     for net, px, py in links:
         track, width = bus[net]
