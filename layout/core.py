@@ -60,6 +60,11 @@ EAST = ('lp', 'bp', 'hp')
 # filter nets, never on neighbouring bus lanes
 SIGNALS = ('in', 'hp', 'bp', 'lp', 'bpz', 'lpz', 'x2')
 
+# channel tracks of the filter pins as (metal, level), with a VSS shield between HP and LP and over BP;
+# IN runs alone on Metal5, the farthest from the substrate
+CHANNEL = {'in': ('Metal5', 0), 'hp': ('Metal4', 0), 'bp': ('Metal2', 1), 'lp': ('Metal4', 2)}
+SHIELD = ('Metal4', 1)
+
 PINS = {
     'in': ('INPUT', 'ANALOG'), 'vmid': ('INPUT', 'ANALOG'), 'ibias': ('INPUT', 'ANALOG'),
     'lp': ('OUTPUT', 'ANALOG'), 'bp': ('OUTPUT', 'ANALOG'), 'hp': ('OUTPUT', 'ANALOG'),
@@ -706,6 +711,11 @@ def draw_core(layout):
     for net, ends in spans.items():
         if not ends:
             raise SystemExit(f'core: port {names[net]} is reached by no drawn cell')
+
+    # west pins without a channel track run on the bus to the west edge
+    for net in WEST:
+        if net not in CHANNEL:
+            spans[net].append(1.0)
     lanes, bus, y = [], {}, -4.0
     for net in sorted(spans, key=lambda net: (net not in SUPPLIES, min(spans[net]), net)):
         width = 2.0 if net in SUPPLIES else TRACK_WIDTH
@@ -871,26 +881,37 @@ def draw_top(layout, core, lshift):
     supplies['dvdd'] = plan.find('dvdd', 0.0, 1.0, free, x, free, SUPPLY_WIDTH)
     plan.placed.append(('dvdd', supplies['dvdd'], 0.0, 1.0, SUPPLY_WIDTH))
 
-    # channel tracks, strip nets on Metal2 and pins on Metal4
+    # channel tracks, filter pins on their planned tracks and strip nets on Metal2 around them
     routes = {}
     for net in dict.fromkeys(net for net, _, ye in ends if ye > 0):
         xs = [xe for name, xe, ye in ends if name == net and ye > 0]
         y, piece = lanes[net]
         xl = landing(net, lanes[net], piece.left, piece.right, sum(xs) / len(xs))
         routes[net] = ('Metal2', xs, xl, min(xs + [xl]), max(xs + [xl]))
-    for net in WEST + EAST:
+    for net in CHANNEL:
         y, piece = lanes[net]
         xl = landing(net, lanes[net], piece.left, piece.right, piece.left if net in WEST else piece.right)
-        routes[net] = ('Metal4', [], xl, 0.0 if net in WEST else xl, xl if net in WEST else width)
-    levels, level_of = {'Metal2': [], 'Metal4': []}, {}
-    for net, (metal, _, _, low, high) in sorted(routes.items(), key=lambda item: item[1][3]):
-        level = next((k for k, end in enumerate(levels[metal]) if end + 1.0 < low), None)
-        if level is None:
-            level = len(levels[metal])
-            levels[metal].append(high)
-        levels[metal][level] = high
-        level_of[net] = level
-    count = max(len(found) for found in levels.values())
+        routes[net] = (CHANNEL[net][0], [], xl, 0.0 if net in WEST else xl, xl if net in WEST else width)
+    level_of = {}
+    for net, (metal, _, _, low, high) in sorted(routes.items(), key=lambda item: (item[0] not in CHANNEL, item[1][3])):
+        taken = [level_of[other] for other, (found, _, _, start, end) in routes.items()
+                 if other in level_of and found == metal and start < high + 1.0 and low < end + 1.0]
+        level_of[net] = CHANNEL[net][1] if net in CHANNEL else next(k for k in range(len(routes)) if k not in taken)
+        if level_of[net] in taken:
+            raise SystemExit(f'zapkhn: the channel track of {net} is taken')
+
+    # shield wherever two filter pins run side by side
+    pairs = [(max(routes[a][3], routes[b][3]), min(routes[a][4], routes[b][4]))
+             for a in CHANNEL for b in CHANNEL if a < b and a in routes and b in routes]
+    shield = [(start, end) for start, end in pairs if start < end]
+    if shield:
+        shield = (min(start for start, _ in shield) - 1.0, max(end for _, end in shield) - PIN_DEPTH)
+        if any(metal == SHIELD[0] and level_of[net] == SHIELD[1] and start < shield[1] + 1.0 and shield[0] < end + 1.0
+               for net, (metal, _, _, start, end) in routes.items()):
+            raise SystemExit('zapkhn: the channel track of the shield is taken')
+        tie = plan.find('vss', 0.0, 1.0, shield[0], shield[1], shield[0])
+        plan.placed.append(('vss', tie, 0.0, 1.0, TRACK_WIDTH))
+    count = max(list(level_of.values()) + [SHIELD[1]]) + 1
 
     # heights, top to bottom: core bus, channel, ring, strip, ring, pins
     track_y = [outline.bottom - CHANNEL_PITCH * (k + 1) for k in range(count)]
@@ -929,12 +950,24 @@ def draw_top(layout, core, lshift):
     wire(cell, 'Metal3', xs, base + RAILS['dvdd'], xs, edge + SUPPLY_WIDTH / 2, SUPPLY_WIDTH)
     pins['dvdd'] = ('Metal3', db.DBox(xs - SUPPLY_WIDTH / 2, edge, xs + SUPPLY_WIDTH / 2, edge + PIN_DEPTH))
 
+    # west pins without a channel track, straight off their lanes
+    for net in WEST:
+        if net not in CHANNEL:
+            y, piece = lanes[net]
+            box(cell, 'Metal2', 0.0, y - piece.height() / 2, piece.left + 1.0, y + piece.height() / 2)
+            pins[net] = ('Metal2', db.DBox(0.0, y - TRACK_WIDTH / 2, PIN_DEPTH, y + TRACK_WIDTH / 2))
+
     # channel routes
     for net, (metal, xs, xl, low, high) in routes.items():
         y, piece = lanes[net]
         yt = track_y[level_of[net]]
         via(cell, xl, y, 'Metal2', 'Metal3')
-        if metal == 'Metal2':
+        via(cell, xl, yt, *sorted((metal, 'Metal3'), key=METALS.index))
+        if net in CHANNEL:
+            far, near = (0.0, PIN_DEPTH) if net in WEST else (width, width - PIN_DEPTH)
+            wire(cell, metal, xl, yt, (far + near) / 2, yt, TRACK_WIDTH)
+            pins[net] = (metal, db.DBox(min(far, near), yt - TRACK_WIDTH / 2, max(far, near), yt + TRACK_WIDTH / 2))
+        else:
             if high - low < 0.3:
                 low, high = low - 0.15, high + 0.15
             wire(cell, 'Metal2', low, yt, high, yt, TRACK_WIDTH)
@@ -942,13 +975,15 @@ def draw_top(layout, core, lshift):
                 ye = base + next(ye for name, xo, ye in ends if name == net and xo == xe)
                 wire(cell, 'Metal3', xe, ye, xe, yt, TRACK_WIDTH)
                 via(cell, xe, yt, 'Metal2', 'Metal3')
-            via(cell, xl, yt, 'Metal2', 'Metal3')
-        else:
-            via(cell, xl, yt, 'Metal3', 'Metal4')
-            far, near = (0.0, PIN_DEPTH) if net in WEST else (width, width - PIN_DEPTH)
-            wire(cell, 'Metal4', xl, yt, (far + near) / 2, yt, TRACK_WIDTH)
-            pins[net] = ('Metal4', db.DBox(min(far, near), yt - TRACK_WIDTH / 2, max(far, near), yt + TRACK_WIDTH / 2))
         wire(cell, 'Metal3', xl, yt, xl, y, TRACK_WIDTH)
+
+    # shield tied down to the ring
+    if shield:
+        yt = track_y[SHIELD[1]]
+        wire(cell, SHIELD[0], shield[0], yt, shield[1], yt, TRACK_WIDTH)
+        via(cell, tie, yt, 'Metal3', SHIELD[0])
+        wire(cell, 'Metal3', tie, ring_top - 0.5, tie, yt, TRACK_WIDTH)
+        via(cell, tie, ring_top - 0.5, 'Metal1', 'Metal3', columns=2, rows=2)
 
     # below the strip: logic pins at the edge, and the shifters' inputs that the top's gates drive
     down = {}
