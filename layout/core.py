@@ -640,10 +640,10 @@ def draw_capacitors(layout, first, second, height):
         column, row = index % len(pattern), index // len(pattern)
         place(cell, mim, column * pitch, row * pitch)
 
-    # top plates joined on TopMetal1 over their own columns; the bars run outside the array, where
-    # TopMetal1 keeps its 1.64 um space from every plate and so the 0.6 um from every MIM
+    # top plates joined on TopMetal1 over their own columns; the bars run 5 um outside the array, clear
+    # of every MIM and far enough from the other capacitor's plates to hold BP to LP coupling down
     centres = [column * pitch + side / 2 for column in range(len(pattern))]
-    lower, upper, outside = -5.0, rows * pitch + 3.0, -pitch / 2 - CAP_STRAP
+    lower, upper, outside = -8.0, rows * pitch + 6.0, -pitch / 2 - CAP_STRAP
     columns = [[centres[column] for column, kind in enumerate(pattern) if kind == found] for found in (0, 1)]
     for xs, bar in zip(columns, (upper, lower)):
         for xc in xs:
