@@ -24,9 +24,9 @@ xr2d r2n3 VMID VSS rppd w=2u l=4.565u b=0
 * the follower lag that is left at typical; BP and LP are taken at the capacitor plates, so
 * the zeros of the leads stay in the loop and out of the outputs
 xrc1 bpz BP VSS rppd w=2u l=2.43u b=0
-xc1 BP VSS cap_cmim w=49.15u l=49.15u
+xc1 BP VSS cap_cmim w=49.3u l=49.3u
 xrc2 lpz LP VSS rppd w=2u l=2.04u b=0
-xc2 LP VSS cap_cmim w=69.51u l=69.51u
+xc2 LP VSS cap_cmim w=69.72u l=69.72u
 
 * HOLD clamps BP and LP to VMID
 xm1 BP HOLDH VMID VSS sg13_hv_nmos w=4u l=0.45u

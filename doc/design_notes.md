@@ -480,11 +480,21 @@ The first ac run on the drawn macro (`signoff sim signoff/zapkhn.toml ac --corne
 macro) gave a BP centre of 10.61 MHz, under the 10.7 MHz of f0_typ, where the core alone had given
 10.79 MHz. The top cell's routes to the pins add wiring on BP, LP and HP, and each output drives the
 IN pin of a second section, whose route from the west edge beside VMID raised the pin's capacitance
-from 36 to 68 fF. C1 and C2 are drawn 2.2 % smaller in area (49.15 and 69.51 um square), as the plan's
-rule for the drawn capacitors asks (the total less the Z-node parasitics and the external load), which
-put the BP centre at 10.87 MHz. The same routes raised the coupling between BP and LP from 26 to 38.5 fF
-and added 9.8 fF from BP to HP, and the response error at ss_hot rose from 0.96 to 1.16 dB, with its
-largest point in LP at 41.8 MHz, where feed-through from BP lifts the skirt.
+from 36 to 68 fF. The same routes raised the coupling between BP and LP from 26 to 38.5 fF and added
+9.8 fF from BP to HP, and the response error at ss_hot rose from 0.96 to 1.16 dB, with its largest point
+in LP at 41.8 MHz, where feed-through from BP lifts the skirt. The core's bus had put any two nets on
+neighbouring lanes (HP beside lpz, BP beside LP), and the top cell's channel ran IN beside VMID and HP,
+BP and LP on adjacent Metal4 tracks. Filter nets now keep off neighbouring lanes of the bus, IN runs alone
+on Metal5, HP and LP run on Metal4 on either side of a Metal4 VSS shield with BP on Metal2 beneath it,
+and the capacitor array's TopMetal1 bars stand 5 um outside it. A Metal2 track between two Metal4 tracks
+did not screen them in Magic's extraction (4.5 fF per 100 um), so the shield is on Metal4 itself. BP to
+LP fell to 17.7 fF, BP and LP to HP under 0.5 fF, HP to lpz from 33.9 to 10.6 fF, and the IN pin to
+47.2 fF, of which about 32 fF lie inside ddcc and 12 fF on the 204 um route to the west edge, whatever
+its metal. C1 and C2 are drawn 1.6 % smaller in area than on the core alone (49.3 and 69.72 um square),
+as the plan's rule for the drawn capacitors asks (the total less the Z-node parasitics and the external
+load). In single ac runs on the extracted macro (`signoff sim signoff/zapkhn.toml ac -j 1`) the BP
+centre is then 10.93 MHz at typ, the LP cutoff 8.98 MHz at ff_cold and 13.90 MHz at ss_hot, and the
+response error 0.82 dB at ss_hot.
 
 ## Boost removal kicked the bias lines
 
