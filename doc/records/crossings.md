@@ -1,13 +1,198 @@
 # Filter crossings
 
-The ddcc, the whole filter and the bias were run with `signoff sim` (ngspice 45, the corner models of
-ihp-sg13g2) at conditions between and beyond the five corners of signoff/zapkhn.toml. The core and the
-ddcc are simulated from the netlists that signoff extracts from build/layout/core.gds and
-build/layout/ddcc.gds, with wiring capacitance only, and the level shifters, the readback gates and
-the drivers from their schematics. Each run was made once, outside CI, in a scratch copy of commit
-062369d. No figure comes from the Verilog-A model.
+The filter was run with `signoff sim` (ngspice 45, the corner models of ihp-sg13g2) at conditions
+between and beyond the five corners of signoff/zapkhn.toml. The blocks were run at crossings of
+transistors, passives, supply and temperature, and the whole macro with its supplies ramped in
+either order or with EN raised before AVDD. Each run was made once, outside CI, in a scratch copy of
+the repository. Each section says which circuit it ran on and which netlists were extracted. No
+figure comes from the Verilog-A model.
+
+## Power-up order and EN before AVDD, drawn macro
+
+These runs were made at commit 87ca190 on the drawn macro. signoff extracted the macro zapkhn
+from build/layout/zapkhn.gds, made by `make all layout` at that commit, so the core, the three level
+shifters and the readback gates were simulated from the extracted layout with wiring capacitance
+only. The bench drivers (sg13g2_buf_1, sg13g2_buf_2 and sg13g2_inv_2) were extracted from the kit's
+layout in the same way, and the sequencer RTL of the same commit runs in d_cosim. IBIAS is fed by
+the PMOS mirror of benches/reference.sp. Every run is at typ (tt, 3.3 V, 27 C, typ passives, DVDD
+1.2 V).
+
+### How the runs were made
+
+The scratch copy held the tracked files of 87ca190 and the build/layout and build/rtl of that
+commit. Its configuration signoff/crossings.toml, which is not committed, is signoff/zapkhn.toml
+with five more benches, each with minutes = 120 and no post. wake_en_early is
+benches/wake_en_early.sp as committed. pd_avdd_first, pd_dvdd_first, wake_avdd_first and
+wake_dvdd_first run scratch decks made from the benches of this commit:
+
+| Deck | Made from | Change |
+|---|---|---|
+| fixture_ramp.sp | benches/fixture.sp | AVDD and DVDD are PWL ramps of length `ramp` that start at `ta` (AVDD) and `td` (DVDD). VMID, the bench supply of the reference mirrors' diode legs and the AVDD of the load sections ramp with AVDD, and the DVDD of the load sections with DVDD. |
+| pd_avdd_first.sp, pd_dvdd_first.sp | benches/pd.sp | fixture_ramp.sp in place of fixture.sp, the drivers of drive_off.sp written out with their high level ramped with DVDD, IN ramped with AVDD to 1.75 V, EN low throughout, tran to 5 us, the measures below and a wrdata file of the supplies, the AVDD current and the shifter outputs. |
+| wake_avdd_first.sp, wake_dvdd_first.sp | benches/wake.sp | fixture_ramp.sp, IN ramped with AVDD, one EN rise at 3.311 us, tran to 4.8 us, the measures below, and the supplies, ENH and HOLDL added to wake.txt. |
+
+Every ramp is 1 us long. In the AVDD-first decks `ta` is 0.1 us and `td` 2.1 us, and in the
+DVDD-first decks the two are swapped, so both supplies are up at 3.1 us. The clock, the reset
+release at 41 ns and EN come from 1.2 V sources through 50 ohm and sg13g2_buf_2 drivers on DVDD, so
+they reach the sequencer only as DVDD rises. The bridges, the d_cosim model and the sg13g2_inv_2
+that restores HOLD are those of benches/wake.sp. EN rises at 3.311 us, 1 ns after a clock edge and
+0.211 us after both supplies are up, and stays high, so each wake deck holds one wake.
+
+| Item | Directory | Command |
+|---|---|---|
+| AVDD first, pd | scratch | `signoff sim signoff/crossings.toml pd_avdd_first --corner typ -j 1 --out build/signoff/avdd_first_pd` |
+| AVDD first, wake | scratch | `signoff sim signoff/crossings.toml wake_avdd_first --corner typ -j 1 --out build/signoff/avdd_first_wake` |
+| DVDD first, pd | scratch | `signoff sim signoff/crossings.toml pd_dvdd_first --corner typ -j 1 --out build/signoff/dvdd_first_pd` |
+| DVDD first, wake | scratch | `signoff sim signoff/crossings.toml wake_dvdd_first --corner typ -j 1 --out build/signoff/dvdd_first_wake` |
+| EN before AVDD | scratch | `signoff sim signoff/crossings.toml wake_en_early --corner typ -j 1 --out build/signoff/en_early` |
+| Fixed supplies, for comparison | project | `signoff sim signoff/zapkhn.toml wake --corner typ -j 1 --out build/signoff/crossings.wake_typ` |
+| Wake figures of a one-wake record | scratch | `PYTHONPATH=. python3 tools/one_wake.py RUN` on the run folders of wake_avdd_first, wake_dvdd_first and wake_en_early |
+| Shifter levels and AVDD current during the ramps | scratch | `python3 tools/powerup.py RUN/pd.txt 3.1e-6` (pd) and `python3 tools/powerup.py RUN/wake.txt 3.311e-6` (wake) |
+| Latch nodes during the AVDD ramp | scratch | `ngspice -b run.sp` in a copy of the pd_avdd_first run folder with its .spiceinit (SPICE_USERINIT_DIR and PDK set as signoff sets them), tran cut to 0.7 us and the two latch nodes of the ENABLE shifter written out |
+
+At most three runs went at a time. The pd runs took 1.4 and 1.5 min, the ramped wake runs 15 and
+17 min, wake_en_early 9 min and the fixed-supply wake 7 min, wall time with extraction.
+
+`python3 -m zapkhn.post wake` stops on each one-wake record with "two wakes expected, the record
+holds 1", because it reads the two wakes of benches/wake.sp. tools/one_wake.py (scratch, not
+committed) therefore runs the post's own operating-point check and then measure.wake_spans,
+measure.wake and measure.bias_settle on the single wake. tools/powerup.py reads each peak, the
+AVDD and DVDD levels at that moment and the span above 0.3 V from the 2 ns samples of the wrdata
+files.
+
+No run log holds "Transient op started". The five runs of the scratch configuration start with
+AVDD at 0 V (the ramp decks with DVDD at 0 V as well), and their operating points converged by Newton
+without gmin or source stepping. At that point the ideal 20 uA sink of each reference mirror pulls
+its diode gate to -1.03 V, since the mirror's bench supply is still at 0 V. The fixed-supply wake
+reported a singular matrix at node xdut.net_90_73_115_565 and converged by dynamic gmin stepping.
+
+### Power-up order
+
+avdd_alone_ua and dvdd_alone_ua are the AVDD and DVDD currents averaged from 1.6 to 2.1 us, when one
+supply is up and the other has not started. avdd_ua and dvdd_ua are averaged from 4 to 5 us with both
+supplies up and EN low. avdd_off_ua is the AVDD current from 3.15 to 3.31 us, just before EN rises.
+avdd_peak_ua is the largest AVDD current of the pd record. enh_max_v is the highest level of ENH (the
+ENABLE shifter's output into the core) in the pd record, where EN is low throughout, and
+enh_before_en_v and ready_before_en_v are the highest ENH and READY before EN rises in the wake
+record. A current row is judged at typ here, though the row itself names ff.
+
+| Deck | Order | Figure | Value | Row, limit | Result |
+|---|---|---|---|---|---|
+| pd | AVDD first | avdd_ua | 2.9491e-05 | pd_current (ff row), at most 1.0 uA | pass |
+| pd | AVDD first | avdd_alone_ua (DVDD absent) | 0.00039347 | pd_current (ff row), at most 1.0 uA | pass |
+| pd | AVDD first | dvdd_alone_ua (DVDD absent) | -0.0018887 | none | - |
+| pd | AVDD first | dvdd_ua | 0.00057033 | none | - |
+| pd | AVDD first | avdd_peak_ua | 207.27 at 0.535 us | none | - |
+| pd | AVDD first | enh_max_v | 1.2340 at 0.495 us | none | - |
+| pd | DVDD first | avdd_ua | 2.9673e-05 | pd_current (ff row), at most 1.0 uA | pass |
+| pd | DVDD first | avdd_alone_ua (AVDD absent) | -4.6141e-06 | none | - |
+| pd | DVDD first | dvdd_alone_ua | 0.00056409 | none | - |
+| pd | DVDD first | dvdd_ua | 0.00057033 | none | - |
+| pd | DVDD first | avdd_peak_ua | 49.565 at 2.395 us | none | - |
+| pd | DVDD first | enh_max_v | 0.33273 at 2.361 us | none | - |
+| wake | AVDD first | ready_before_en_v | 0.17459 at 2.337 us | none, low taken as below DVDD/2 (0.6 V) | low |
+| wake | AVDD first | enh_before_en_v | 1.2351 at 0.495 us | none | - |
+| wake | AVDD first | avdd_alone_ua (DVDD absent) | 0.00035683 | pd_current (ff row), at most 1.0 uA | pass |
+| wake | AVDD first | avdd_off_ua | 2.9609e-05 | pd_current (ff row), at most 1.0 uA | pass |
+| wake | AVDD first | ready_ns | 459.33 | wake_ready, at most 500 ns | pass |
+| wake | AVDD first | lp_settle_ns | 351.36 | wake_settle, at most 500 ns | pass |
+| wake | AVDD first | lp_at_ready_pct | 0.00080833 | lp_at_ready, at most 1 % | pass |
+| wake | AVDD first | bias_settle_ns, bias_at_release_pct, bias_tau_ns | 77.099, 0.17699, 34.219 | none | - |
+| wake | DVDD first | ready_before_en_v | 0.17459 at 0.337 us | none, low taken as below DVDD/2 (0.6 V) | low |
+| wake | DVDD first | enh_before_en_v | 0.33285 at 2.361 us | none | - |
+| wake | DVDD first | avdd_alone_ua (AVDD absent) | -4.6156e-06 | none | - |
+| wake | DVDD first | avdd_off_ua | -6.7330e-05 | pd_current (ff row), at most 1.0 uA | negative, not judged |
+| wake | DVDD first | ready_ns | 459.33 | wake_ready, at most 500 ns | pass |
+| wake | DVDD first | lp_settle_ns | 351.36 | wake_settle, at most 500 ns | pass |
+| wake | DVDD first | lp_at_ready_pct | 0.00080833 | lp_at_ready, at most 1 % | pass |
+| wake | DVDD first | bias_settle_ns, bias_at_release_pct, bias_tau_ns | 77.099, 0.17699, 34.217 | none | - |
+| wake | fixed supplies | ready_ns, lp_settle_ns, lp_at_ready_pct | 459.33, 351.36, 0.00080864 | wake_ready, wake_settle, lp_at_ready | pass |
+| wake | fixed supplies | bias_settle_ns, bias_at_release_pct, bias_tau_ns | 77.096, 0.17682, 34.332 | none | - |
+
+With EN low and both supplies up, the macro draws 0.03 nA from AVDD in either order, and 0.39 nA
+while DVDD is absent. avdd_off_ua of the DVDD-first wake is negative because its window begins 50 ns
+after the AVDD ramp ends, while the macro's nodes still return charge to AVDD (-0.29 nA averaged
+from 3.15 to 3.2 us). From 3.25 us on it reads 3.4e-05 uA, close to the 3.0e-05 uA of the other
+order. After both ramps every shifter stands in its OFF state in both orders (ENH 0 V, ENL and
+HOLDH at 3.3 V, ENABLE_RB low and HOLD_RB high at 5 us).
+
+READY stays low with a supply absent. Its highest level before EN is 0.17 V in both orders, and in
+both it is the READY driver's output while DVDD itself is at 0.28 V of its ramp. In both orders
+ready_ns and lp_settle_ns agree with the fixed-supply bench to 0.001 ns, bias_settle_ns to 0.003 ns
+and bias_tau_ns to 0.12 ns, so the power-up order does not reach the wake once both supplies are up.
+
+### Shifter outputs during the ramps
+
+| Order | Output | Peak (V) | At (us) | AVDD at the peak (V) | Above 0.3 V (us) | AVDD over that span (V) |
+|---|---|---|---|---|---|---|
+| AVDD first | ENH | 1.234 | 0.495 | 1.30 | 0.339 to 0.531 | 0.79 to 1.42 |
+| AVDD first | BOOSTH | 1.173 | 0.481 | 1.26 | 0.347 to 0.519 | 0.82 to 1.38 |
+| AVDD first | HOLDL | 1.193 | 0.481 | 1.26 | 0.339 to 0.519 | 0.79 to 1.38 |
+| AVDD first | ENH of the LP load section | 1.251 | 0.499 | 1.32 | 0.339 to 0.533 | 0.79 to 1.43 |
+| DVDD first | ENH | 0.333 | 2.361 | 0.86 | 2.333 to 2.369 | 0.77 to 0.89 |
+| DVDD first | BOOSTH | 0.390 | 2.359 | 0.85 | 2.297 to 2.369 | 0.65 to 0.89 |
+| DVDD first | HOLDL | 0.580 | 2.359 | 0.85 | 2.271 to 2.375 | 0.56 to 0.91 |
+
+With AVDD first, ENH, BOOSTH and HOLDL follow AVDD to 93 to 95 % of its level and return below 0.3 V
+only once AVDD passes 1.38 to 1.42 V. While DVDD is absent both pull-downs of each shifter are off,
+and in the hand run both latch nodes of the ENABLE shifter rose together through the weak pull-ups
+(out_latch 0.61 V and outb_latch 0.59 V at AVDD 1.26 V, out_latch the higher of the two up to
+0.49 us). Both output inverters then pass part of AVDD, so ENH and ENL are high at once (1.23 V and
+1.05 V at AVDD 1.32 V). The keeper decides the latch only when outb_latch reaches its threshold, and
+the latch flips to OFF between 0.52 and 0.55 us. Meanwhile the AVDD current rises from the 7.8 uA
+that charges the macro's capacitance during the ramp to about 80 uA, and peaks at 207 uA (210 uA in
+the hand run at a 1 ns step) during the flip at 0.535 us, with AVDD at 1.44 V. How that current
+divides between the shifters' output stages and the core, which sees ENABLE and BOOST asserted, was
+not traced. With DVDD first the pull-downs hold each latch from the start, and the outputs rise to
+0.33 to 0.58 V before the pull-ups take over, with an AVDD peak of 50 uA.
+
+On the earlier circuit, with the shifters from their schematic, ENH peaked at 0.91 V with AVDD at
+1.22 V and the AVDD current at 34 uA in the AVDD-first order. On the drawn macro the outputs rise
+later but higher, the latches flip at a higher AVDD (1.42 against 1.35 V for ENH), and the current
+peak is six times as large. No row covers these levels, and Level shifter crossings reads the outputs
+only after the ramp.
+
+### EN before AVDD
+
+benches/wake_en_early.sp holds DVDD up, raises EN at 101 ns and ramps AVDD, VMID, IN, the mirrors'
+bench supply and the load supplies together from 0.3 to 1.3 us. No row states this case, so the
+rows are read only for comparison.
+
+| Figure | Value |
+|---|---|
+| First WAKE, with AVDD at 0 V (BOOST high) | 0.150 to 0.231 us |
+| ENABLE_RB low (OFF may leave) | 0.512 us, AVDD 0.70 V |
+| Second WAKE (BOOST high) | 0.570 to 0.671 us |
+| HOLD released | 0.790 us |
+| READY | 0.990 us, AVDD 2.28 V |
+| ready_ns | 889.33 |
+| LP error at READY (lp_at_ready_pct) | 23.670 % |
+| EN to LP within 1 % for good (lp_settle_ns) | 1259.8 ns |
+
+The sequencer runs as the RTL intends. Its first WAKE finds no ENABLE_RB low and returns to OFF,
+which waits until ENABLE_RB falls with AVDD at 0.70 V and then runs WAKE, PAUSE and SETTLE.
+READY still rises 0.31 us before the ramp ends. LP is then 23.7 % of its step from its final value,
+because IN and VMID still ramp with AVDD in this deck, so the 100 mV step that LP follows is itself
+still growing. LP stands at -116 mV at the end of the ramp, against -99.5 mV final, and is within 1 %
+for good 60 ns later. The rule that EN stays low until both supplies are up therefore stands.
+
+### Runs not made
+
+- The power-up order and EN-before-AVDD runs at corners other than typ, with other ramp lengths or
+  delays, with EN high before DVDD or before AVDD in the AVDD-first order, or with VMID, IBIAS and IN
+  present before AVDD.
+- The scratch deck of the earlier circuit that raised EN at 1.5 us with DVDD first (Runs beyond the
+  requirements, below).
+- A split of the AVDD current peak of the AVDD-first order between the shifters and the core.
+- Mismatch samples, and the project sign-off (`signoff run`) on these decks.
+- The blocks at the crossings and the DC sweep of the sections below, which were not run on the
+  drawn macro.
 
 ## Degenerated follower
+
+These runs were made in a scratch copy of commit 062369d. The core and the ddcc were simulated from
+the netlists that signoff extracts from build/layout/core.gds and build/layout/ddcc.gds, with wiring
+capacitance only, and the level shifters, the readback gates and the drivers from their schematics.
 
 The scratch copy had a configuration signoff/crossings.toml (not committed): signoff/zapkhn.toml with
 its limits file extended by two corners, tt_wcs and tt_bcs (tt transistors, 3.3 V, 27 C, DVDD 1.2 V,
@@ -42,14 +227,17 @@ gain of -0.992 and stays within 0.97 mV of its straight line over the whole swee
 VMID - 0.3 V, -298.6 mV at VMID + 0.3 V), BP within 2.7 mV and HP within 0.02 mV of VMID. The
 degenerated pairs no longer switch inside the sweep. The operating point went through gmin stepping.
 
+The EN-before-AVDD run was made on this circuit, with the level shifters from their schematic, and
+is kept as history. The drawn macro's run is under Power-up order and EN before AVDD, drawn macro.
 EN before AVDD, typ (DVDD up, EN rising at 101 ns, AVDD and the supplies that follow it ramped from 0.3
 to 1.3 us): ENABLE_RB read low at 0.51 us with AVDD at 0.68 V, and READY rose at 0.97 us with AVDD at
 2.21 V, LP then 19.5 % of its step from its final value; LP was within 1 % for good 1.26 us after EN.
 With the faster bias of this circuit the sequence runs through before AVDD is up, so READY is no sign
 that LP is valid when EN rises before AVDD, as the datasheet's rule on EN says.
 
-The sections below come from the earlier circuit and its sequencer, and were not run again on this
-one.
+The sections below come from the earlier circuit and its sequencer. Their power-up order and
+EN-before-AVDD runs were made again on the drawn macro (Power-up order and EN before AVDD, drawn
+macro), and the others were not run again.
 
 # Earlier circuit
 
@@ -141,6 +329,9 @@ The Y3/XS pair of U1 switches fully over the last two steps of the sweep, where 
 
 ## Power-up order at typ
 
+These runs were made on the earlier circuit, with the level shifters from their schematic, and are
+kept as history.
+
 Every run is at typ (tt, 3.3 V, 27 C, typ passives, DVDD 1.2 V). avdd_alone_ua is the AVDD current averaged from 1.6 to 2.1 us, when one supply is up and the other has not started. avdd_ua is averaged from 4 to 5 us with both supplies up and EN low, and avdd_peak_ua is the largest AVDD current of the record. enh_max_v is the highest level of ENH (the ENABLE shifter's output into the core) while EN is low. ready_before_en_v is the highest level of READY before EN rises.
 
 | Deck | Order | Figure | Value | Row, limit | Result |
@@ -178,6 +369,8 @@ While AVDD ramps, the outputs of the three level shifters follow it part of the 
 
 ## Runs beyond the requirements
 
+This run was made on the earlier circuit and was not made again.
+
 One more wake run, from the scratch deck wake_en_early.sp, raises EN at 1.5 us, when DVDD has been up for 0.4 us and AVDD starts only at 2.1 us. It was not asked for and no row states this case, so the rows below are read only for comparison.
 
 | Figure | Value | Row, limit | Result |
@@ -195,6 +388,8 @@ One more wake run, from the scratch deck wake_en_early.sp, raises EN at 1.5 us, 
 READY stays low while AVDD is absent, but the sequencer walks through WAKE and PAUSE meanwhile. ENABLE_RB reads enabled because ENL is low without AVDD, and HOLD_RB reads holding. In SETTLE the sequencer waits only for HOLD_RB to fall, and its count has long run out. READY rises 230 ns into the AVDD ramp, 770 ns before AVDD is up. LP is then 258 % of its step away from its final value, and it settles 1.63 us after EN, right after the AVDD ramp ends. READY is therefore not a safe sign that LP is valid when EN rises before AVDD is up.
 
 ## EN before AVDD, with OFF waiting for ENABLE_RB
+
+This run was made on an earlier circuit and RTL, and is kept as history.
 
 After the sequencer was changed so that OFF waits for ENABLE_RB to read low, the case was run again
 with benches/wake_en_early.sp, which is committed: DVDD up, EN rising at 101 ns, and AVDD, VMID, IN,
@@ -214,7 +409,8 @@ its 1 % band at that moment. LP then leaves the band while AVDD still rises. Onl
 
 The run was made with the RTL in which OFF waited for ENABLE_RB before WAKE. The present RTL leaves
 OFF at once, runs three clocks of WAKE, finds that ENABLE_RB never read low and returns to OFF, where
-it waits in the same way. The case has not been run again with it.
+it waits in the same way. The case was run again with it on the drawn macro (Power-up order and EN
+before AVDD, drawn macro).
 
 ## Runs not made
 
