@@ -174,6 +174,16 @@ and 36 uA through the output inverter, at tt with a 1 us ramp). A 0.5/2 um hv NM
 out_latch to VSS, gated by outb_latch, now holds the OFF state with no floating node and no static
 current. The capacitors were removed.
 
+On the drawn macro, with AVDD ramped over 1 us while DVDD is absent (commit 87ca190, typ, macro
+extracted, outside the sign-off, Filter crossings), both latch nodes of each shifter rise together
+through the weak pull-ups until the keeper's gate reaches its threshold, and out_latch leans toward
+ON meanwhile. ENH, BOOSTH and HOLDL follow AVDD to 1.17 to 1.23 V, above 0.3 V while AVDD passes 0.79
+to 1.42 V, ENH and ENL stand high together, and AVDD draws up to 207 uA for about 0.2 us, against
+0.91 V and 34 uA with the shifters from their schematic. Once AVDD passes 1.42 V every shifter sits in
+its OFF state, and with both supplies up the OFF current is 0.03 nA. No row covers the ramp, and the
+shifter is not changed. A stronger keeper, or a latch skewed by its pull-up sizes, is the lever, and
+it stays open in signoff/pending.
+
 ## d_cosim output delay
 
 The first cosim run gave 1.23 ns from EN falling to ENABLE falling and every wake figure 0.9 ns late.
@@ -255,7 +265,10 @@ band while AVDD still rises and is within 1 % for good 1.23 us after EN. A slowe
 let READY rise with LP unsettled, so the rule that EN stays low until both supplies are up stands. The run is described in Filter crossings, under Runs beyond the requirements.
 That run predates the ENABLE_RB flag (Wake late after a short EN pulse, below). With the flag the
 sequencer first runs three clocks of WAKE, finds no ENABLE_RB low and returns to OFF, where it waits as
-before. The run has not been repeated.
+before. On the drawn macro (commit 87ca190, typ, macro extracted, outside the sign-off, Filter
+crossings) the first WAKE ran with AVDD at 0 V and returned to OFF, ENABLE_RB read low at 0.512 us with
+AVDD at 0.70 V, and READY rose at 0.990 us with AVDD at 2.28 V and LP 23.7 % from its final value,
+mostly because IN and VMID still ramp with AVDD in that bench.
 
 ## Model cutoff read high
 
