@@ -79,6 +79,8 @@ plainly where that test is not built yet.
        power-up orders at typ (doc/records/crossings.md). With EN raised before AVDD, READY still
        rises before AVDD is up, because ENABLE_RB reads enabled without AVDD; this stays open in
        signoff/pending until an AVDD detector is reviewed and built.
+       On the drawn macro the shifters' outputs follow an AVDD ramp to about 1.2 V while DVDD is
+       absent, before the keepers take the latches to OFF (signoff/pending, shifter-powerup).
    * - R9
      - At ss and -40 C the input pairs switch fully inside the signal range.
      - moderate
