@@ -72,6 +72,7 @@ PINS = {
     'enable': ('INPUT', 'SIGNAL'), 'boost': ('INPUT', 'SIGNAL'), 'hold': ('INPUT', 'SIGNAL'),
     'enable_rb': ('OUTPUT', 'SIGNAL'), 'hold_rb': ('OUTPUT', 'SIGNAL'),
 }
+PIN_METALS = ['Metal3', 'Metal4']
 LEF_METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
 
 # each column bottom to top, where a+b interdigitates two devices, four joined devices make a quad,
@@ -1002,9 +1003,15 @@ def draw_top(layout, core, lshift):
         else:
             raise SystemExit(f'zapkhn: {net} leaves the strip and reaches nothing')
 
+    # pins on Metal3 or Metal4, a via from the route's own metal where it runs on another
     for net, (metal, pin) in pins.items():
         box(cell, metal, pin.left, pin.bottom, pin.right, pin.top)
-        label(cell, metal, names[net], pin.center().x, pin.center().y)
+        if metal not in PIN_METALS:
+            target = PIN_METALS[0] if METALS.index(metal) < METALS.index(PIN_METALS[0]) else PIN_METALS[-1]
+            via(cell, pin.center().x, pin.center().y, *sorted((metal, target), key=METALS.index))
+            box(cell, target, pin.left, pin.bottom, pin.right, pin.top)
+            pins[net] = (target, pin)
+        label(cell, pins[net][0], names[net], pin.center().x, pin.center().y)
     missing = set(names) - set(pins)
     if missing:
         raise SystemExit(f'zapkhn: no pin for {", ".join(sorted(missing))}')
