@@ -72,10 +72,18 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
   parameter real treset = 5e-9 from (0:inf);
 
   // supply
-  parameter real iq_on = 1.96e-3 from [0:inf);
+  // the iq bench's 2.000 mA at typ on the extracted macro, less the 20 uA that the reference's
+  // output leg draws from the same AVDD
+  parameter real iq_on = 1.98e-3 from [0:inf);
   parameter real iq_off = 4e-9 from [0:inf);
-  parameter real rbias_on = 60e3 from (0:inf);
-  parameter real rbias_off = 1e3 from (0:inf);
+
+  // IBIAS pin
+  // rbias_on puts the pin at 2.12 V on 20 uA, where the ac bench reads 2.118 V at typ on the
+  // extracted macro
+  parameter real rbias_on = 106e3 from (0:inf);
+  // the series PMOS opens the pin in OFF, so only its leakage is left, 0.1 nA at 3.6 V and 85 C
+  // at ff
+  parameter real rbias_off = 36e9 from (0:inf);
 
   real u_enable, u_hold, en, clamp, g1, g2, g3, e1, e2, rseries, opened;
 
@@ -174,7 +182,7 @@ module zapkhn_va(in, lp, bp, hp, vmid, ibias, avdd, dvdd, vss, enable, boost, ho
     I(bp, vmid) <+ ghold * clamp * V(bp, vmid);
     I(lp, vmid) <+ ghold * clamp * V(lp, vmid);
 
-    // supply and reference current
+    // supply, and the IBIAS pin opened by the series PMOS in power-down
     I(avdd, vss) <+ en * iq_on + iq_off;
     I(ibias, vss) <+ V(ibias, vss) * (en / rbias_on + (1 - en) / rbias_off);
   end
