@@ -1,5 +1,7 @@
 zapkhn on/off duty cycle of the Verilog-A model without the sequencer
 
+.include reference.sp
+
 .param cycles=1000 period=20u width=2u delay=1u
 * without tmax ngspice caps every step at the 1 ns print step, 20 million points for 1,000 cycles
 .param tmax=20n
@@ -11,8 +13,10 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * 100 mV above mid-rail through 1 kohm
 vin in_source 0 dc 1.75
@@ -36,9 +40,9 @@ ndut in lp bp hp vmid ibias avdd dvdd 0 en boost hold enable_rb hold_rb zapkhn_f
 * LP, BP and HP each drive the IN pin of a second section, held on from a supply of their own
 vavdd_load avdd_load 0 {vdd}
 vlogic_high logic_high 0 {dvdd}
-iibias_lp 0 ibias_lp 20u
-iibias_bp 0 ibias_bp 20u
-iibias_hp 0 ibias_hp 20u
+xreference_lp ibias_lp avdd_load reference reference
+xreference_bp ibias_bp avdd_load reference reference
+xreference_hp ibias_hp avdd_load reference reference
 nlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp avdd_load dvdd 0 logic_high 0 0 lp_enable_rb lp_hold_rb zapkhn_fit
 nbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp avdd_load dvdd 0 logic_high 0 0 bp_enable_rb bp_hold_rb zapkhn_fit
 nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd_load dvdd 0 logic_high 0 0 hp_enable_rb hp_hold_rb zapkhn_fit

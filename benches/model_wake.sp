@@ -1,13 +1,15 @@
 zapkhn wake from EN on the Verilog-A model, sequencer in d_cosim, as the wake bench
 
+.include reference.sp
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
 
-* the model's IBIAS pin is a resistor, so an ideal source feeds it
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * 100 mV above mid-rail through 1 kohm
 vin in_source 0 dc 1.75
@@ -42,9 +44,9 @@ ndut in lp bp hp vmid ibias avdd dvdd 0 enable boost hold enable_rb hold_rb zapk
 
 * LP, BP and HP each drive the IN pin of a second section, held on
 vlogic_high logic_high 0 {dvdd}
-iibias_lp 0 ibias_lp 20u
-iibias_bp 0 ibias_bp 20u
-iibias_hp 0 ibias_hp 20u
+xreference_lp ibias_lp avdd reference reference
+xreference_bp ibias_bp avdd reference reference
+xreference_hp ibias_hp avdd reference reference
 nlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp avdd dvdd 0 logic_high 0 0 lp_enable_rb lp_hold_rb zapkhn_fit
 nbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp avdd dvdd 0 logic_high 0 0 bp_enable_rb bp_hold_rb zapkhn_fit
 nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp avdd dvdd 0 logic_high 0 0 hp_enable_rb hp_hold_rb zapkhn_fit

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
+REFERENCE = ROOT / "benches" / "reference.sp"
 RTL = ROOT / "rtl" / "zapkhn_seq.sv"
 MODEL = ROOT / "model" / "zapkhn.va"
 
@@ -65,7 +66,9 @@ def build(folder):
 def write_deck(folder, corner):
     model, vdd, dvdd, temperature = CORNERS[corner]
     deck = (TB / "seqbench.sp").read_text()
-    for old, new in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {model}"),
+    for old, new in ((".lib cornerMOShv.lib mos_tt", f".lib cornerMOShv.lib {model}"),
+                     (".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {model}"),
+                     (".include reference.sp", f".include {REFERENCE}"),
                      (".param vdd=3.3", f".param vdd={vdd}"),
                      (".param dvdd=1.2", f".param dvdd={dvdd}"),
                      ("\n.control", f"\n.temp {temperature}\n\n.control")):

@@ -1,18 +1,22 @@
 zapkhn sequencer bench, RTL and checker in d_cosim against the Verilog-A model
 
+.lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
+.include reference.sp
 
 .param vdd=3.3
 .param dvdd=1.2
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* mid-rail through 10 ohm, reference current with 10 Mohm beside it
+* mid-rail through 10 ohm
 vmid_source vmid_source 0 1.65
 rvmid vmid_source vmid 10
-iibias 0 ibias 20u
-ribias ibias 0 10meg
+
+* each section's reference, its diode leg on a bench supply of its own
+vreference reference 0 {vdd}
+xreference ibias avdd reference reference
 
 * 100 mV above mid-rail through 1 kohm
 vin in_source 0 dc 1.75
@@ -65,9 +69,9 @@ xhold_rb_force hold_rb_seq hold_rb hold_rb_pass hold_rb_high dvdd 0 sg13g2_a21o_
 * LP, BP and HP each drive the IN pin of an enabled second section on supplies of its own
 vavdd_load avdd_load 0 {vdd}
 vdvdd_load dvdd_load 0 {dvdd}
-iibias_lp_section 0 ibias_lp_section 20u
-iibias_bp_section 0 ibias_bp_section 20u
-iibias_hp_section 0 ibias_hp_section 20u
+xreference_lp_section ibias_lp_section avdd_load reference reference
+xreference_bp_section ibias_bp_section avdd_load reference reference
+xreference_hp_section ibias_hp_section avdd_load reference reference
 nlp_section lp lp_lp bp_lp hp_lp vmid ibias_lp_section avdd_load dvdd_load 0 dvdd_load 0 0
 + enable_rb_lp hold_rb_lp zapkhn_model
 nbp_section bp lp_bp bp_bp hp_bp vmid ibias_bp_section avdd_load dvdd_load 0 dvdd_load 0 0
@@ -77,7 +81,7 @@ nhp_section hp lp_hp bp_hp hp_hp vmid ibias_hp_section avdd_load dvdd_load 0 dvd
 
 * LP window comparator against a settled copy, which is enabled, never held and fed the same IN
 * and VMID, so its LP stands at the final value that the model's DC gain gives
-iibias_settled 0 ibias_settled 20u
+xreference_settled ibias_settled avdd_load reference reference
 nsettled in lp_final bp_final hp_final vmid ibias_settled avdd_load dvdd_load 0 dvdd_load 0 0
 + enable_rb_final hold_rb_final zapkhn_model
 blp_window lp_flag 0 v = abs(v(lp) - v(lp_final)) < 0.01 * abs(v(lp_final) - v(vmid)) ? {dvdd} : 0

@@ -316,3 +316,10 @@ def test_check_log():
     assert not isinstance(error.value, sweep.NoConvergence)
     with pytest.raises(sweep.SweepError):
         sweep.check_log(1, "", "run.sp")
+
+
+def test_bench_include_found_beside_the_bench():
+    text = sweep.with_includes("title\n.include reference.sp\n.end\n", ["header.spice"])
+    lines = text.splitlines()
+    assert lines[1] == ".include header.spice"
+    assert lines[2] == f".include {sweep.BENCHES / 'reference.sp'}"

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from zapkhn import fit as fitting, measure, wrdata
+from zapkhn.model import bench_include
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -113,7 +114,7 @@ def prepare(folder, spiceinit, links=()):
 
 
 def with_includes(text, includes):
-    lines = text.splitlines()
+    lines = [bench_include(line) for line in text.splitlines()]
     return "\n".join([lines[0]] + [f".include {path}" for path in includes] + lines[1:]) + "\n"
 
 
