@@ -98,7 +98,7 @@ def sequencer_bench(folder):
     # signoff points SPICE_USERINIT_DIR at its own start-up file, which lacks the kit's sourcepath
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     log = run(["ngspice", "-b", "seqbench.sp"], folder, "ngspice.log", env)
-    for message in ("Unable to open input file", "co-simulator", "Error", "error:"):
+    for message in ("Unable to open input file", "co-simulator", "Error", "error:", "Transient op started"):
         if message in log:
             raise BenchError(f"ngspice printed '{message}', see {folder / 'ngspice.log'}")
     if not re.search(r"condition met: stop\s+when v\(done\)", log):

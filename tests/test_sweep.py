@@ -318,6 +318,11 @@ def test_check_log():
         sweep.check_log(1, "", "run.sp")
 
 
+def test_check_log_fallback():
+    with pytest.raises(sweep.SweepError, match="transient fallback"):
+        sweep.check_log(0, "Transient op started\nTransient op finished successfully\n", "run.sp")
+
+
 def test_bench_include_found_beside_the_bench():
     text = sweep.with_includes("title\n.include reference.sp\n.end\n", ["header.spice"])
     lines = text.splitlines()

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from zapkhn import fit as fitting, measure, wrdata
-from zapkhn.model import bench_include
+from zapkhn.model import FALLBACK, bench_include
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -102,6 +102,9 @@ def check_log(returncode, log, deck):
     if returncode != 0 or FAILED.search(log):
         kind = NoConvergence if STALLED.search(log) else SweepError
         raise kind(f"ngspice failed on {deck}, see run.log beside it")
+    if FALLBACK in log:
+        raise SweepError(f"the operating point of {deck} came from ngspice's transient fallback, "
+                         "see run.log beside it")
 
 
 def prepare(folder, spiceinit, links=()):
