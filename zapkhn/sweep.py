@@ -711,7 +711,7 @@ def write_duty_record(path, command, state):
         "# On/off duty cycle on the model",
         "",
         f"The Verilog-A model (model/zapkhn.va) was switched on and off by EN for {timing['cycles']:,} cycles at "
-        f"typ, with the terms that the model bench fits at typ. Every figure below comes from one run of "
+        f"typ, with the terms that the model_wake bench fits at typ. Every figure below comes from one run of "
         f"`{command}`, which `make duty-cycle` calls and which writes this file. The file is generated, so it is "
         "not edited by hand.",
         "",
@@ -721,7 +721,7 @@ def write_duty_record(path, command, state):
         "",
         "| item | setting |",
         "|---|---|",
-        f"| corner | typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), terms from `signoff sim {CONFIG} model --corner typ "
+        f"| corner | typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), terms from `signoff sim {CONFIG} model_wake --corner typ "
         f"-j 1 --out {state['work']}/model_typ` |",
         f"| EN | {timing['period'] * 1e6:g} us period, high for {timing['width'] * 1e6:g} us "
         f"({100 * timing['width'] / timing['period']:g} %), first rise at {timing['delay'] * 1e6:g} us, 100 ps "
@@ -729,6 +729,8 @@ def write_duty_record(path, command, state):
         f"| model | sequenced=0, so ENABLE is EN and an internal ramp releases the HOLD clamps "
         f"{model_default('thold') * 1e9:.0f} ns after ENABLE rises |",
         "| IN | VMID + 100 mV through 1 kohm |",
+        "| IBIAS | a PMOS mirror (benches/reference.sp) set by 20 uA for each section, its diode leg on a bench "
+        "supply of its own and its output leg on the AVDD of the section that it feeds |",
         "| loads | LP, BP and HP each drive the IN pin of a model section, held on from a supply of its own |",
         "| steps | at most 20 ns (tmax), Gear integration |",
         "",
@@ -738,8 +740,14 @@ def write_duty_record(path, command, state):
         "cycle's final value, the mean over the last "
         f"{FINAL_SPAN * 1e9:.0f} ns before EN falls, in percent of the step from LP at EN rising to that value.",
         "",
-        "The model draws iq_on from AVDD when on and iq_off when off, its defaults from the transistors' iq and "
-        "pd benches at typ. The boost current is not modelled, so the mean current leaves out the wake boost.",
+        f"When on, the model draws iq_on ({model_default('iq_on') * 1e3:g} mA) from AVDD, the iq bench's "
+        "figure at typ less the 20 uA of the reference, and the reference's output leg adds its 20 uA through "
+        f"the IBIAS pin, which the model holds at {model_default('rbias_on') * 20e-6:.2f} V "
+        f"({model_default('rbias_on') / 1e3:g} kohm). When off, "
+        f"the model draws iq_off ({model_default('iq_off') * 1e9:g} nA), set by hand near the pd bench's figure, "
+        "which is taken at ff, where leakage is highest. The pin is then opened, so the output leg saturates "
+        f"against AVDD and passes only the pin's leakage ({model_default('rbias_off') / 1e9:g} Gohm). The boost "
+        "current is not modelled, so the mean current leaves out the wake boost.",
         "",
         "## Results",
         "",
