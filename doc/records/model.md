@@ -106,8 +106,26 @@ on the model, whose bias wakes with one time constant (twake, 25 ns) set by hand
 reads a little more lag at f0 than the extracted ddcc (LP cutoff -1.8 % at typ); which of the two
 accounts for the difference was not traced.
 
+## Supply and IBIAS
+
+The model draws iq_on from AVDD in proportion to its wake state and iq_off at all times. The IBIAS pin
+is a resistance to VSS whose conductance follows the same state from 1/rbias_on in ON to 1/rbias_off
+in OFF, so the reference mirror of the benches runs at 20 uA into it when on and saturates against
+AVDD when off, as on the transistors. Nothing else in the model reads the pin.
+
+| parameter | value | source |
+|---|---|---|
+| iq_on | 1.98 mA | iq bench at typ, 2.000 mA with the reference's output leg, less that leg's 20 uA |
+| iq_off | 4 nA | set by hand near the pd bench's figure at ff |
+| rbias_on | 106 kohm | 2.12 V at 20 uA, where the ac bench prints 2.118 V at typ |
+| rbias_off | 36 Gohm | 0.1 nA at 3.6 V, the leakage of the series PMOS at ff and 85 C in operating points of the bias alone |
+
+The iq and ac figures come from `signoff sim signoff/zapkhn.toml iq ac --corner typ -j 1` on commit
+0d0e8b3, macro extracted. The pin's voltage is not fitted at each corner.
+
 ## Not carried
 
 The model has no noise, no mismatch or offset, no supply dependence of its terms within a corner, and
-no boost current. Its shifter delay (tshift, 3 ns), wake time constant, clamp conductance and supply
-currents are set by hand from the transistors' benches at typ and are not fitted at each corner.
+no boost current. Its shifter delay (tshift, 3 ns), wake time constant, clamp conductance, supply
+currents and IBIAS resistances are set by hand from the transistors' benches and are not fitted at
+each corner.
