@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
+REFERENCE = ROOT / "benches" / "reference.sp"
 RTL = ROOT / "rtl" / "zapkhn_seq.sv"
 MODEL = ROOT / "model" / "zapkhn.va"
 
@@ -65,7 +66,9 @@ def build(folder):
 def write_deck(folder, corner):
     model, vdd, dvdd, temperature = CORNERS[corner]
     deck = (TB / "seqbench.sp").read_text()
-    for old, new in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {model}"),
+    for old, new in ((".lib cornerMOShv.lib mos_tt", f".lib cornerMOShv.lib {model}"),
+                     (".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {model}"),
+                     (".include reference.sp", f".include {REFERENCE}"),
                      (".param vdd=3.3", f".param vdd={vdd}"),
                      (".param dvdd=1.2", f".param dvdd={dvdd}"),
                      ("\n.control", f"\n.temp {temperature}\n\n.control")):
@@ -95,7 +98,7 @@ def sequencer_bench(folder):
     # signoff points SPICE_USERINIT_DIR at its own start-up file, which lacks the kit's sourcepath
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     log = run(["ngspice", "-b", "seqbench.sp"], folder, "ngspice.log", env)
-    for message in ("Unable to open input file", "co-simulator", "Error", "error:"):
+    for message in ("Unable to open input file", "co-simulator", "Error", "error:", "Transient op started"):
         if message in log:
             raise BenchError(f"ngspice printed '{message}', see {folder / 'ngspice.log'}")
     if not re.search(r"condition met: stop\s+when v\(done\)", log):
