@@ -568,3 +568,13 @@ The first macro was 16.4 % over the core, with a 30 um strip: its PMOS rows had 
 and two well ties, and the whole latch stood in one row. The strip's PMOS rows now have one well tie and
 no substrate line, the latch pull-downs stand apart from the output inverters and the shifter PMOS in
 two rows, and the channel pitch is 0.7 um, which gives a 21.8 um strip and 11.9 % over the core.
+
+## The model kept the old reference shunt
+
+When the circuit opened its IBIAS pin in power-down, the Verilog-A model still shunted the pin with
+1 kohm in OFF, and its benches fed the pin from an ideal 20 uA source with 10 Mohm beside it. The
+duty-cycle mean (196.07 uA) therefore left out the reference's 20 uA in ON and hid the 18 uA that a
+real reference would have put into the shunt in OFF. The pin is now 106 kohm in ON (2.12 V at 20 uA, as
+the ac bench prints at typ on the extracted macro) and a 36 Gohm leakage in OFF, iq_on is 1.98 mA (the
+iq bench's 2.000 mA less the reference's leg), and every model bench and the sequencer bench feed IBIAS
+from the bench reference mirror. `make duty-cycle` then gives a mean of 200.09 uA.
