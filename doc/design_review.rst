@@ -140,14 +140,17 @@ plainly where that test is not built yet.
      - The boosts of VBP and VBN add a diode and a copy at four times the line's current and at its
        own density, with their switches away from the lines, so each line lands near its final level
        when BOOST ends, and the tail line has a diode of its own at 100 uA (S19). WAKE of four clocks
-       and PAUSE of six (120 ns) cover five time constants of the slowest line at every corner (at
-       most 23.6 ns in the extracted runs of attempt 11).
+       and PAUSE of six (120 ns) covered five time constants of the slowest line at every corner in
+       the extracted runs of attempt 11 (at most 23.6 ns). On the drawn macro, with the reference
+       opened in OFF, the longest is 35.2 ns at typ, so five fit only at ss and ss_hot, while every line
+       is within 0.34 % when the clamps open and LP within 0.011 % at READY (CI run of commit acc1843,
+       signoff/pending, follower-budget).
      - wake bench at every corner (figures bias_settle_ns, bias_at_release_pct, bias_tau_ns).
    * - S7
      - The cutoff window is not centred, and lag drift breaks it at ss_hot.
      - serious
-     - Typical cutoff near 10.9 MHz, and the degenerated follower (S10) holds the cutoff within 8.90
-       to 13.81 MHz over the five corners on the extracted core.
+     - Typical cutoff near 11.0 MHz, and the degenerated follower (S10) holds the cutoff within 8.98
+       to 13.90 MHz over the five corners on the extracted macro (CI run of commit acc1843).
      - lp_cutoff at ss_hot and ff_cold, on the extracted core.
    * - S8
      - SETTLE is counted from the HOLD edge, not from the clamps opening.
@@ -179,8 +182,9 @@ plainly where that test is not built yet.
        0.85 of the BP centre frequency at typ.
      - serious
      - Split degenerated sources, so each source follows its own gate. At typ the LP cutoff is
-       10.91 MHz against a BP centre of 10.79 MHz and Q 0.741, 3.2 % below the 11.28 MHz of the ideal
-       biquad of those figures, against the 3 % asked for (signoff/pending, follower-budget).
+       11.00 MHz against a BP centre of 10.93 MHz and Q 0.737 on the extracted macro, 3.2 % below the
+       11.37 MHz of the ideal biquad of those figures, against the 3 % asked for (signoff/pending,
+       follower-budget).
      - ac bench at typ (lp_f3db_mhz against bp_f0_mhz and bp_q) and the response row.
    * - S12
      - In a fresh clone, ``make sim CORNER=typ`` stopped with "layout of core: there is no file
@@ -228,9 +232,9 @@ plainly where that test is not built yet.
      - serious
      - The mirror carries 0.24 V of rppd, the tails 0.15 V, the class-AB sources 0.2 to 0.29 V, and
        the X devices and their copies 0.35 V, so each current is set more by rppd than by the
-       devices. The 30-sample mismatch run on the extracted core gives the absolute mean plus 3 sigma as 17.4 mV
-       (sigma 5.7 mV), which meets the specification's 20 mV but not the 15 mV of the budget
-       (signoff/pending, follower-budget).
+       devices. The 30-sample mismatch run on the extracted macro gives the absolute mean plus 3 sigma as
+       18.8 mV (CI run of commit acc1843), which meets the specification's 20 mV but not the 15 mV of
+       the budget (signoff/pending, follower-budget).
      - mc bench, row lp_offset, 30 samples; a second draw of 30 samples (`signoff sim ... mc
        --seed 1`, not used for sizing) gave 18.2 mV.
    * - S17
@@ -243,23 +247,23 @@ plainly where that test is not built yet.
      - The output-pole rule cannot be met, and ss_hot becomes the least damped corner.
      - moderate
      - Margin budgeted from the X node's pole, the mirror's doublet and node c. On the extracted
-       ddcc the least margin is 55.3 deg at ss_hot and the most 58.4 deg at ff, against about 63 deg
+       ddcc the least margin is 55.1 deg at ss_hot and the most 58.4 deg at ff (CI run of commit acc1843), against about 63 deg
        at typ in the budget (signoff/pending, follower-budget) and 45 deg in the row.
      - loop bench, row loop_pm at five corners on the extracted ddcc.
    * - S19
      - Tails sized for matching load VBN with several picofarads and stretch PAUSE.
      - moderate
      - The tail line has its own diode at 100 uA (0.15 V of rppd, at the tails' density), and its boost
-       adds a diode and a copy at four times that current; the bias lines' time constant after BOOST
-       is at most 23.6 ns, so PAUSE of six clocks covers five of them.
+       adds a diode and a copy at four times that current. The bias lines' time constant after BOOST
+       is 18.2 to 35.2 ns over the corners on the drawn macro (S6).
      - wake bench at five corners (ready_ns, lp_settle_ns, lp_at_ready_pct, bias_tau_ns).
    * - S20
      - In OFF the bias shunted the IBIAS pin to VSS, so a user's reference from AVDD kept drawing its
        20 uA in power-down, twenty times the limit, while the benches' ideal source to ground hid it.
      - serious
      - An 8/0.45 um hv PMOS gated by ENL in series with the pin opens it in OFF, and the reference
-       diode behind it is pulled to VSS. The pin sits at @IBIAS_SS@ V at ss (@HEADROOM_SS@ V left to the
-       source at 3.0 V).
+       diode behind it is pulled to VSS. The pin sits at 2.31 V at ss (0.69 V left to the source at
+       3.0 V) in the ac bench of the CI run of commit acc1843, where pd_current reads 4.3 nA at ff.
      - Row pd_current at ff in signoff/zapkhn.toml and signoff/zapkhn_macro.toml, with the
        reference's output leg on the device's AVDD (S22); the iq bench prints the pin's voltage and
        the compliance left at every corner.
@@ -298,7 +302,7 @@ plainly where that test is not built yet.
      - The DC OFF point is the long-sleep state, so EN rises a few clocks after RST_N; the rewake
        runs in signoff/zapkhn.toml alone, and the macro's own row is pd_current at ff; a wake run
        that needed the fallback fails (S21).
-     - The time of the whole CI run, @CI_TIME@ on a clean clone, and the wake logs.
+     - The time of the whole CI run, 19 min 58 s on a clean clone of commit acc1843, and the wake logs.
    * - S25
      - The trim's off bits and sign switch pull f0_typ below 10.7 MHz at code 0.
      - serious

@@ -23,7 +23,7 @@ into BP. U2 forms -BP at its X node, and its Z current integrates on C2 into LP.
 | LP | -w0^2 / D(s) | inverting, DC gain -1 |
 
 D(s) = s^2 + s w0/Q + w0^2, with w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1 / (R2 C2)) for ideal
-conveyors. The drawn C1 (3.71 pF) and C2 (7.42 pF), in a 1:2 ratio from one unit array, are the
+conveyors. The drawn C1 (3.65 pF) and C2 (7.29 pF), in a 1:2 ratio from one unit array, are the
 totals less the Z-node parasitics. Each capacitor is reached from its integrator node through a short
 rppd (350 and 300 ohm), whose phase lead of omega r C offsets the follower lag at typ. Both conveyors
 sense the integrator nodes, while the BP and LP pins are the capacitor plates, so the zeros of the
@@ -41,25 +41,37 @@ leads stay out of the outputs.
 
 ## Pins
 
+| pin | direction | domain | edge | metal | use |
+|---|---|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | west | Metal3 | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | south | Metal3 | level-shifter inputs and readback |
+| VSS | ground | 0 V | west | Metal3 | common ground |
+| VMID | input | 1.65 V | west | Metal3 | mid-rail, low impedance |
+| IBIAS | input | AVDD | west | Metal3 | 20 uA reference current sourced into the pin from AVDD, opened while ENABLE is low |
+| IN | input | VMID +- 0.2 V | west | Metal4 | filter input, a MOS gate |
+| LP, HP | output | VMID +- 0.25 V | east | Metal4 | filter outputs |
+| BP | output | VMID +- 0.25 V | east | Metal3 | filter output |
+| ENABLE, BOOST, HOLD | input | DVDD | south | Metal3 | from zapkhn_seq |
+| ENABLE_RB, HOLD_RB | output | DVDD | south | Metal3 | to zapkhn_seq |
+
+The sequencer zapkhn_seq is a separate block from the stock flow, placed beside the macro. Its pins:
+
 | pin | direction | domain | use |
 |---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | analog supply |
-| DVDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
-| VSS | ground | 0 V | common ground |
-| VMID | input | 1.65 V | mid-rail, low impedance |
-| IBIAS | input | AVDD | 20 uA reference current sourced into the pin |
-| IN | input | VMID +- 0.2 V | filter input, a MOS gate |
-| LP, BP, HP | output | VMID +- 0.25 V | filter outputs |
 | CLK | input | DVDD | 50 MHz clock |
 | RST_N | input | DVDD | asynchronous reset, active low |
 | EN | input | DVDD | wake request, asynchronous |
 | READY | output | DVDD | LP settled and valid |
+| ENABLE, BOOST, HOLD | output | DVDD | to the macro |
+| ENABLE_RB, HOLD_RB | input | DVDD | from the macro |
 
 EN must stay low until both supplies are up. A wake requested before AVDD runs three clocks of WAKE,
 finds that ENABLE_RB never read low and returns to OFF, where it waits for ENABLE_RB to read low. That
-happens once AVDD has reached about 0.68 V, so the wake waits for AVDD to start but not for it to be
-fully up. In one run with AVDD ramped over 1 us (typ, extracted core, outside the sign-off,
-doc/records/crossings.md) READY rose with AVDD at 2.21 V and LP 19.5 % from its final value.
+happens once AVDD has reached about 0.70 V, so the wake waits for AVDD to start but not for it to be
+fully up. In one run with AVDD ramped over 1 us (typ, extracted macro, commit 87ca190, outside the
+sign-off, doc/records/crossings.md) READY rose with AVDD at 2.28 V and LP 23.7 % from its final value.
+While AVDD ramps with DVDD absent, the level shifters' outputs follow AVDD to about 1.2 V until AVDD
+passes 1.42 V, and AVDD draws up to 207 uA for about 0.2 us in the same run.
 
 ## Wake and power-down
 
@@ -98,7 +110,8 @@ HOLD_RB high, and SETTLE waits for HOLD_RB low. The low is remembered from OFF o
 shorter than the ENABLE readback delay does not delay the next wake. A WAKE that ends with no low seen
 returns to OFF, which then waits for ENABLE_RB low, so a readback stuck high gives four clocks of
 WAKE and then holds OFF. In OFF every NMOS gate line is at VSS and every PMOS gate line at AVDD, the X
-outputs are high-impedance, IBIAS is shunted to VSS and BP and LP are clamped to VMID. Each
+outputs are high-impedance, the IBIAS pin is opened, so a reference from AVDD saturates and
+stops, and BP and LP are clamped to VMID. Each
 level-shifter latch powers up in its OFF state when DVDD is absent.
 
 ## Operating conditions
@@ -109,51 +122,65 @@ level-shifter latch powers up in its OFF state when DVDD is absent.
 | DVDD | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | VMID | 1.65 V from a 10 ohm source |
-| IBIAS | 20 uA |
+| IBIAS | 20 uA from a current source on AVDD, which must follow the pin to 2.31 V (ss) |
 | load on each output | the input of a second section |
 
 ## Electrical characteristics
 
 All figures in the first table come from one whole sign-off run, `signoff run signoff/zapkhn.toml` in
-`make test` of CI on a clean clone of commit 426188c. The core (both DDCCs, the bias, R1, R2, C1, C2 and
-the clamps) and the lone ddcc of the loop and model benches are simulated from the netlists that
-signoff extracts from the drawn layout, with wiring capacitance, and the level shifters, readback
-gates and drivers from their schematics. IN is fed through 1 kohm, and LP, BP and HP each drive the IN
-pin of a second section. Corners: typ (tt, 3.3 V, DVDD 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C,
-passives wcs), ff (3.6 V, 1.32 V, 85 C, passives bcs), ss_hot (ss transistors, 3.0 V, 1.08 V, 85 C,
-passives bcs), ff_cold (ff transistors, 3.6 V, 1.32 V, -40 C, passives wcs). Source "extracted" marks a
-figure simulated with the extracted core or ddcc, "model" a figure of the Verilog-A model or of the
-sequencer RTL against it. The flow rows come from the routed sequencer with the flow's own extraction.
-Rows with one corner are stated at that corner only.
+`make test` of CI on a clean clone of commit acc1843. Every bench that holds the macro simulates the
+netlist that signoff extracts from the drawn zapkhn (core, level shifters, HOLD and readback inverters,
+with wiring capacitance), the lone ddcc and bias of the loop and model benches their drawn cells, and
+the bench drivers the kit's sg13g2 cells extracted from the kit's layout. IN is fed through 1 kohm,
+IBIAS from a PMOS mirror whose output leg sits on the device's AVDD, so the supply rows count the
+reference's 20 uA, and LP, BP and HP each drive the IN pin of a second section. Corners: typ (tt,
+3.3 V, DVDD 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, passives wcs), ff (3.6 V, 1.32 V, 85 C, passives bcs),
+ss_hot (ss transistors, 3.0 V, 1.08 V, 85 C, passives bcs), ff_cold (ff transistors, 3.6 V, 1.32 V,
+-40 C, passives wcs). Source "extracted" marks a figure simulated with the extracted macro or ddcc,
+"model" a figure of the Verilog-A model or of the sequencer RTL against it. The flow rows come from the
+routed sequencer with the flow's own extraction. Rows with one corner are stated at that corner only.
+Each wake figure is the worse of two wakes in one run: the first from the OFF operating point, with EN
+three clocks after RST_N, the second after 200 ns of OFF.
 
 The table is generated by `python3 -m zapkhn.datasheet build/signoff/zapkhn/spec` from that run.
 
 | row | figure | unit | limit | typ | ss | ff | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|---|---|
-| lp_cutoff | ac.lp_f3db_mhz | MHz | 8.0 to 14.5 | 10.91 | 8.92 | 13.67 | 13.8 | 8.901 | extracted |
-| bp_q | ac.bp_q |  | 0.6 to 0.85 | 0.741 | 0.7264 | 0.7658 | 0.7536 | 0.7241 | extracted |
-| lp_gain_100k | ac.lp_gain_100k_db | dB | -0.5 to 0.5 | -0.06347 | -0.06614 | -0.0586 | -0.06532 | -0.06433 | extracted |
+| lp_cutoff | ac.lp_f3db_mhz | MHz | 8.0 to 14.5 | 11 | 9 | 13.78 | 13.9 | 8.983 | extracted |
+| bp_q | ac.bp_q |  | 0.6 to 0.85 | 0.737 | 0.7234 | 0.7609 | 0.7471 | 0.7209 | extracted |
+| lp_gain_100k | ac.lp_gain_100k_db | dB | -0.5 to 0.5 | -0.06384 | -0.06624 | -0.05893 | -0.06564 | -0.06467 | extracted |
 | wake_ready | wake.ready_ns | ns | at most 500 | 459.3 | 459.4 | 459.3 | 459.4 | 459.3 | extracted |
-| wake_settle | wake.lp_settle_ns | ns | at most 500 | 351.5 | 369.1 | 335 | 332.6 | 370.8 | extracted |
-| pd_current | pd.avdd_ua | uA | at most 1.0 |  |  | 0.003998 |  |  | extracted |
-| active_current | iq.avdd_ma | mA | at most 2.4 | 1.959 |  |  |  |  | extracted |
-| lp_offset | mc.lp_offset_mv | mV | -20 to 20 | -17.39 to 16.98 |  |  |  |  | extracted |
-| lp_noise | noise.lp_uvrms | uV | at most 300 (stretch) | 136.2 |  |  |  |  | extracted |
-| lp_thd | thd.lp_thd_dbc | dBc | at most -40 (stretch) | -54.96 |  |  |  |  | extracted |
-| f0_typ | ac.bp_f0_mhz | MHz | 10.7 to 11.8 | 10.79 |  |  |  |  | extracted |
-| response | ac.response_error_db | dB | at most 1.0 | 0.6093 | 0.8159 | 0.6976 | 0.9612 | 0.8016 | extracted |
-| loop_pm | loop.phase_margin_deg | deg | at least 45 | 56.36 | 56.41 | 58.45 | 55.32 | 56.41 | extracted |
-| model_cutoff | model.lp_f3db_error_pct | % | -3 to 3 | -1.802 | -1.308 | -2.589 | -2.726 | -1.287 | model |
+| wake_settle | wake.lp_settle_ns | ns | at most 500 | 350.9 | 368.3 | 334.6 | 332.5 | 369.8 | extracted |
+| pd_current | pd.avdd_ua | uA | at most 1.0 |  |  | 0.00433 |  |  | extracted |
+| active_current | iq.avdd_ma | mA | at most 2.4 | 2 |  |  |  |  | extracted |
+| lp_offset | mc.lp_offset_mv | mV | -20 to 20 | -18.8 to 16.53 |  |  |  |  | extracted |
+| lp_noise | noise.lp_uvrms | uV | at most 300 (stretch) | 136.8 |  |  |  |  | extracted |
+| lp_thd | thd.lp_thd_dbc | dBc | at most -40 (stretch) | -55.01 |  |  |  |  | extracted |
+| f0_typ | ac.bp_f0_mhz | MHz | 10.7 to 11.8 | 10.93 |  |  |  |  | extracted |
+| response | ac.response_error_db | dB | at most 1.0 | 0.6417 | 0.8605 | 0.6831 | 0.8237 | 0.8353 | extracted |
+| loop_pm | loop.phase_margin_deg | deg | at least 45 | 56.65 | 57.19 | 58.43 | 55.07 | 56.78 | extracted |
+| model_cutoff | model.lp_f3db_error_pct | % | -3 to 3 | -1.394 | -1.002 | -2.213 | -2.314 | -0.9439 | model |
 | seq_bench | seqbench.failures |  | at most 0 | 0 |  |  |  |  | model |
 | seq_reset | seqbench.reset_unknowns |  | at most 0 | 0 |  |  |  |  | model |
 | flow_slack_slow | flow.slack_slow_ns | ns | at least 0 | 0.3818 |  |  |  |  | extracted |
 | flow_slack_fast | flow.slack_fast_ns | ns | at least 0 | 0.1309 |  |  |  |  | extracted |
 | flow_route | flow.route_violations |  | at most 0 | 0 |  |  |  |  | extracted |
-| lp_at_ready | wake.lp_at_ready_pct | % | at most 1 | 4.442e-06 | 0.01097 | 0.001457 | 0.00118 | 0.01144 | extracted |
+| lp_at_ready | wake.lp_at_ready_pct | % | at most 1 | 0.0009406 | 0.009896 | 0.0008696 | 0.0009766 | 0.01074 | extracted |
 
 Every row is met, and the run's verdict is SIGNOFF PASS. The sequencer and flow rows read no analog
 corner, and signoff files them under typ. Above the 45 MHz of the response row, HP peaks about 1.7 dB
 near 70 MHz, where the X followers cross over (doc/ac_corners.png).
+
+The IBIAS pin's voltage, printed by the ac bench of the same run at the operating point, and the
+compliance that it leaves to a source on AVDD:
+
+| figure | typ | ss | ff | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| IBIAS pin (V) | 2.118 | 2.310 | 1.927 | 2.160 | 2.072 | extracted, ac |
+| AVDD less the pin (V) | 1.182 | 0.690 | 1.673 | 0.840 | 1.528 | extracted, ac |
+
+With ENABLE low the pin is opened, so a reference from AVDD saturates against AVDD and stops. The
+power-down row above counts the reference's output leg.
 
 The noise figure is from .noise, since ngspice devices are silent in transient. A by-hand .noise run
 of one 2.5 kohm rppd alone (res_typ, 27 C, outside the sign-off, on the earlier circuit) gave
@@ -161,8 +188,10 @@ of one 2.5 kohm rppd alone (res_typ, 27 C, outside the sign-off, on the earlier 
 
 DDCC terms at the five corners, from the ddcc_v, ddcc_i and loop benches of the extracted ddcc with
 U1's loads (`signoff sim signoff/zapkhn.toml ddcc_v ddcc_i loop --corner typ,ss,ff,ss_hot,ff_cold` in a
-scratch copy of commit 062369d, whose circuit is that of the run above; no row uses ddcc_v and ddcc_i,
-so the whole run does not repeat them). `make handcalc` prints the hand calculation beside them, and
+scratch copy of commit 062369d; no row uses ddcc_v and ddcc_i, so the whole run does not repeat them).
+The ddcc of that commit lacks the four pair-source pull-ups of the power-down, which are off in ON, and
+the table was not run again on the present one. The loop bench of the run above gives U1 and U2
+crossovers of 64.8 to 67.4 and 66.0 to 69.9 MHz over the five corners. `make handcalc` prints the hand calculation beside them, and
 doc/design_notes.md compares both at every corner. The integrator phases are beta and alpha together
 at each corner's f0, before the lead of the series rppd.
 
@@ -182,11 +211,42 @@ at each corner's f0, before the lead of the series rppd.
 
 | block | size | area | source |
 |---|---|---|---|
-| core (both DDCCs, bias, R1, R2, C1, C2, clamps) | 601.0 x 183.9 um | 110,523 um2 | extracted layout, core.area_um2 of `signoff run signoff/zapkhn_core.toml` in the CI run above |
+| zapkhn, the macro | 622.4 x 208.4 um | 129,720 um2 | extracted layout, zapkhn.area_um2 of `signoff run signoff/zapkhn_macro.toml` in the CI run above |
+| core (both DDCCs, bias, R1, R2, C1, C2, clamps) | 622.4 x 186.6 um | 116,150 um2 | extracted layout, core.area_um2 of the same run |
 | ddcc, each | 156.6 x 166.3 um | 26,043 um2 | extracted layout, ddcc.area_um2 of the same run |
+| bias | 122.1 x 157.2 um | 19,196 um2 | extracted layout, bias.area_um2 of the same run |
+| lshift, each of three | 65.9 x 16.4 um | 1,080 um2 | extracted layout, lshift.area_um2 of the same run |
 | zapkhn_seq, routed | 102 x 102 um | 1,515 um2 of cells | routed layout, flow bench of the same run |
 
-The level shifters and readback gates are not drawn yet.
+The macro is 11.7 % larger than its core. The sizes are those that `make layout` prints.
+
+## Physical view
+
+zapkhn is delivered as one drawn top cell and its LEF, build/layout/zapkhn.lef, which `make layout`
+writes from the drawn top: CLASS BLOCK, 622.415 x 208.410 um, origin at the lower left corner. The
+core's blocks stand in a row (bias, U1, U2, the clamps, R1 and R2, the C1/C2 array), and the logic strip
+with the three level shifters and the HOLD and readback inverters runs along the south edge inside a
+VSS ptap ring. The macro holds no TopMetal2, so the integrator's supply grid can cross it, and
+TopMetal1 only over the capacitor array and the compensation capacitors inside each ddcc. The LEF
+covers every other drawn metal with OBS on its own layer.
+
+| pin | edge | metal | LEF use | ANTENNAGATEAREA (um2) |
+|---|---|---|---|---|
+| IN | west | Metal4 | ANALOG | 65 |
+| VMID | west | Metal3 | ANALOG | 130 |
+| IBIAS | west | Metal3 | ANALOG | |
+| AVDD | west | Metal3 | POWER | |
+| VSS | west | Metal3 | GROUND | |
+| LP, HP | east | Metal4 | ANALOG | HP 65 |
+| BP | east | Metal3 | ANALOG | |
+| ENABLE, BOOST | south | Metal3 | SIGNAL | 2.895 each |
+| HOLD | south | Metal3 | SIGNAL | 0.195 |
+| ENABLE_RB, HOLD_RB | south | Metal3 | SIGNAL | |
+| DVDD | south | Metal3 | POWER | |
+
+IN sits on the edge opposite LP, BP and HP, so sections placed in a row cascade LP to IN with a short
+wire. The IN pin loads the stage that drives it with about 47 fF of wiring, 32 fF of it inside ddcc,
+in the extraction of the drawn macro.
 
 ## Sequencer implementation
 
@@ -222,24 +282,28 @@ devices at the corner, BP and LP are the capacitor plates as in the core, and th
 wiring is added on both sides of each lead, on HP and on U2's X. ENABLE and HOLD are continuous inputs:
 a first-order shifter delay, a first-order wake of the bias, and smooth clamp conductances from BP and
 LP to VMID. With sequenced=0 a continuous EN-driven ramp opens the clamps 260 ns after ENABLE rises, in
-place of the sequencer. The model bench fits it to the extracted ddcc at each corner
-(doc/records/model.md).
+place of the sequencer. The model draws 1.98 mA from AVDD when on (the iq bench's 2.000 mA less the
+reference's 20 uA) and 4 nA when off, and its IBIAS pin is 106 kohm to VSS when on (2.12 V at 20 uA,
+as at typ) and a 36 Gohm leakage when off, as the opened pin. The model bench fits it to the extracted
+ddcc at each corner (doc/records/model.md).
 
 | figure | typ | ss | ff | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
-| model LP cutoff against the extracted core | -1.80 % | -1.31 % | -2.59 % | -2.73 % | -1.29 % | +-3 % | model, model bench of the run above |
+| model LP cutoff against the extracted core | -1.39 % | -1.00 % | -2.21 % | -2.31 % | -0.94 % | +-3 % | model, model bench of the run above |
 
 At typ, 1 MHz and 400 mVpp its LP THD is -54.1 dBc against -55.0 dBc on the transistors
-(doc/records/sweep_thd.md, from `make sweep-thd`). Its noise, mismatch and boost current are not
+(doc/records/sweep_thd.md, from `make sweep-thd` on the circuit before the drawn macro, not run again;
+the thd bench of the run above gives -55.0 dBc on the extracted macro). Its noise, mismatch and boost current are not
 modelled.
 
 ## Duty cycle
 
 With EN high for 2 us in every 20 us (10 %), 1,000 cycles on the model at typ (sequenced=0, READY
 taken as EN rising + 480 ns) are recorded in doc/records/duty_cycle.md (`make duty-cycle`), with the
-mean AVDD current and the LP error at READY of each cycle. The run of `make duty-cycle` on this
-design (model, typ) gives a mean AVDD current of 196.1 uA, a worst LP error at READY of 0.0053 %
-(cycle 948) and no cycle above 1 %. The boost current is not in the model, so it is not in that mean.
+mean AVDD current and the LP error at READY of each cycle. The run of `make duty-cycle` with the model and benches
+of commit 560abac (model, typ) gives a mean AVDD current of 200.09 uA, the reference's output leg included, a
+worst LP error at READY of 0.0029 % (cycle 707) and no cycle above 1 %. The boost current is not in the
+model, so it is not in that mean.
 
 ## Plots
 
@@ -247,10 +311,12 @@ The plots are written by zapkhn/plots.py (`make plots`) from the run folders of 
 named above, except the THD sweep, which `make sweep-thd` writes, and the layout, which `make layout`
 draws.
 
-![AC response of LP, BP and HP at typ, ss_hot and ff_cold, extracted core, ac bench of the whole sign-off run](ac_corners.png)
+![AC response of LP, BP and HP at typ, ss_hot and ff_cold, extracted macro, ac bench of the whole sign-off run](ac_corners.png)
 
-![Wake from EN at typ, extracted core, wake bench of the whole sign-off run](wake_typ.png)
+![Wake from EN at typ, extracted macro, first of the two wakes of the wake bench of the whole sign-off run](wake_typ.png)
 
 ![LP THD against input amplitude at typ, Verilog-A model and transistor points, make sweep-thd](sweep_thd.png)
+
+![macro layout, from make layout](layout_zapkhn.png)
 
 ![core layout, from make layout](layout_core.png)
