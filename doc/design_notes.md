@@ -578,3 +578,13 @@ real reference would have put into the shunt in OFF. The pin is now 106 kohm in 
 the ac bench prints at typ on the extracted macro) and a 36 Gohm leakage in OFF, iq_on is 1.98 mA (the
 iq bench's 2.000 mA less the reference's leg), and every model bench and the sequencer bench feed IBIAS
 from the bench reference mirror. `make duty-cycle` then gives a mean of 200.09 uA.
+
+## Bias lines slower after BOOST on the drawn macro
+
+In the CI run of commit acc1843 the bias lines' longest time constant after BOOST (bias_tau_ns of the
+wake bench) is 35.2 ns at typ, 30.1 ns at ff and 23.3 ns at ff_cold, against at most 23.6 ns on the
+extracted core with the ideal reference, so PAUSE of six clocks covers five time constants only at ss
+and ss_hot. Every line is still within 0.34 % when the clamps open, and LP within 0.011 % when READY
+rises. The runs changed the reference (the opened pin and the bench mirror), the OFF ties and the drawn
+top together, and which of them slowed the lines was not traced. PAUSE is unchanged, and the miss stands
+in signoff/pending under follower-budget.
