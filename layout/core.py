@@ -175,14 +175,17 @@ def label(cell, metal, text, x, y):
     cell.shapes(layer(cell.layout(), metal + '.pin')).insert(db.DText(text, x, y))
 
 
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+
+
 def shapes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
-    return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()),
+    return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region(cell, name).merged().each()),
                   key=lambda found: (found.left, found.bottom))
 
 
 def extent(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).bbox().to_dtype(cell.layout().dbu)
+    return region(cell, name).bbox().to_dtype(cell.layout().dbu)
 
 
 # row units
@@ -755,10 +758,6 @@ def draw_core(layout):
 
 
 # macro
-
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
-
 
 def spot(layout, x, y, reach=0.01):
     return db.Region(db.DBox(x - reach, y - reach, x + reach, y + reach).to_itype(layout.dbu))

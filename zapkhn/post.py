@@ -7,6 +7,7 @@ import re
 import sys
 
 from zapkhn import measure, wrdata
+from zapkhn.model import FALLBACK
 
 
 def ac(folder, args):
@@ -37,10 +38,6 @@ def loop(folder, args):
 
 
 BIAS_LINES = ["vbn", "vbp", "vbnc", "vbpc"]
-
-
-# ngspice's note when gmin and source stepping have failed and a transient makes up the operating point
-FALLBACK = "Transient op started"
 
 
 def operating_point(folder):
