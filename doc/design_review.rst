@@ -6,9 +6,9 @@ concrete cases through the plan. A second review of the plan added case S1. The 
 sequencer that makes OFF wait for ENABLE_RB was reviewed the same way, with Icarus runs of the RTL and
 of the flow's final netlist with plain readback delays D, and added cases T1 to T4. The review of the
 drawn core and of the follower amendment added cases S10 to S19, and the review of the signed-off
-circuit with the amendment for the drawn macro added cases S20 to S27. Every finding below held
-for the plan and was accepted. The last column names the test or run that covers it, and says
-plainly where that test is not built yet.
+circuit with the amendment for the drawn macro added cases S20 to S27. Case S28 was found later in the
+measurement of the response row. Every finding below held and was accepted. The last column names
+the test or run that covers it, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +321,12 @@ plainly where that test is not built yet.
      - signoff/zapkhn_macro.toml lists ddcc, bias, lshift, core and zapkhn.
      - LVS of the five cells in signoff/zapkhn_macro.toml, and its layout fault (a cross-coupled gate
        of lshift on the wrong net) caught by LVS of lshift.
+   * - S28
+     - The response row read only the sweep's points, the last at 43.7 MHz, and missed the deviation
+       that rises towards 45 MHz.
+     - moderate
+     - The deviation is interpolated to both band edges.
+     - pytest case whose only deviation lies above 43.65 MHz.
    * - T1
      - OFF waits for ENABLE_RB to read low, so after an EN low pulse shorter than the ENABLE readback
        delay D the wake starts up to one clock late. With EN low for 1 ns in ON, EN to READY was

@@ -136,6 +136,19 @@ def test_response_error_band_and_floor():
     assert where == pytest.approx(20e6, rel=0.01)
 
 
+def test_response_error_between_last_point_and_band_edge():
+    # the ac bench's grid, dec 50 from 1 kHz, ends its band at 43.65 MHz
+    freq = 10 ** (3 + np.arange(266) / 50)
+    last = freq[freq <= 45e6][-1]
+    rise = 25.0 * np.clip(np.log10(freq / last), 0, None)
+    outputs = ideal_outputs(freq)
+    outputs["hp"] = outputs["hp"] * 10 ** (rise / 20)
+    error, output, where = measure.response_error_db(freq, outputs, F0, 0.707)
+    assert error == pytest.approx(25.0 * np.log10(45e6 / last), rel=1e-9)
+    assert output == "hp"
+    assert where == 45e6
+
+
 def test_response_error_empty_band():
     freq = np.logspace(7.7, 9, 100)
     with pytest.raises(ValueError, match="band"):

@@ -57,23 +57,33 @@ def ideal_biquad(freq, f0, q):
 
 
 def response_error_db(freq, outputs, f0, q, band=(1e6, 45e6), floor_db=-20.0):
-    """Largest deviation in dB from the ideal biquad, with its output and frequency."""
+    """Largest deviation in dB from the ideal biquad, with its output and frequency.
+
+    The deviation is taken at the sweep's points inside the band and at both band
+    edges, where it is interpolated in log-frequency, so the sweep must reach both
+    edges.
+    """
     freq = np.asarray(freq, dtype=float)
+    if freq[0] > band[0] or freq[-1] < band[1]:
+        raise ValueError(f"the sweep from {freq[0]:g} to {freq[-1]:g} Hz does not cover the band "
+                         f"from {band[0]:g} to {band[1]:g} Hz")
+    inside = (freq > band[0]) & (freq < band[1])
+    at = np.concatenate(([band[0]], freq[inside], [band[1]]))
     ideal = ideal_biquad(freq, f0, q)
+    ideal_at = ideal_biquad(at, f0, q)
     worst = None
     for name, h in outputs.items():
-        _, measured = _log_sweep(freq, h)
-        expected = _db(ideal[name])
-        inside = (freq >= band[0]) & (freq <= band[1]) & (expected > floor_db)
-        if not inside.any():
+        x, measured = _log_sweep(freq, h)
+        deviation = np.interp(np.log10(at), x, measured - _db(ideal[name]))
+        above = _db(ideal_at[name]) > floor_db
+        if not above.any():
             continue
-        error = np.abs(measured - expected)
-        error[~inside] = -1.0
+        error = np.where(above, np.abs(deviation), -1.0)
         i = int(np.argmax(error))
         if worst is None or error[i] > worst[0]:
-            worst = (float(error[i]), name, float(freq[i]))
+            worst = (float(error[i]), name, float(at[i]))
     if worst is None:
-        raise ValueError("no point of the sweep lies in the band above the floor")
+        raise ValueError("the ideal biquad lies below the floor over the whole band")
     return worst
 
 
