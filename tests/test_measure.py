@@ -137,7 +137,7 @@ def test_response_error_band_and_floor():
 
 
 def test_response_error_between_last_point_and_band_edge():
-    # the ac bench's grid, dec 50 from 1 kHz, ends its band at 43.65 MHz
+    # 50 points a decade from 1 kHz, as the ac bench sweeps; the last below 45 MHz is 43.65 MHz
     freq = 10 ** (3 + np.arange(266) / 50)
     last = freq[freq <= 45e6][-1]
     rise = 25.0 * np.clip(np.log10(freq / last), 0, None)

@@ -34,7 +34,7 @@ restores the sign.
 ## Results
 
 Whole sign-off run of `signoff/zapkhn.toml` in `make test`, in CI (`bash .ci/run`, empty HOME) on a clean
-clone of commit acc1843, at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, passives
+clone of commit 77b543d, at typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, passives
 wcs), ss_hot (ss transistors, 3.0 V, 1.08 V, 85 C, passives bcs), ff (3.6 V, 1.32 V, 85 C, passives bcs)
 and ff_cold (ff transistors, 3.6 V, 1.32 V, -40 C, passives wcs). Every bench that holds the macro
 simulates the netlist that signoff extracts from the drawn zapkhn (core, level shifters, HOLD and
@@ -49,7 +49,7 @@ schematic". IBIAS comes from a PMOS mirror whose output leg sits on the device's
 | Q from the BP response | 0.60 to 0.85 | 0.737 | 0.723 | 0.747 | 0.761 | 0.721 | extracted, ac |
 | BP centre frequency (MHz) | 10.7 to 11.8 at typ | 10.93 | | | | | extracted, ac |
 | LP gain at 100 kHz (dB) | 0 +- 0.5 | -0.064 | -0.066 | -0.066 | -0.059 | -0.065 | extracted, ac |
-| response error (dB) | at most 1 | 0.64 | 0.86 | 0.82 | 0.68 | 0.84 | extracted, ac |
+| response error, 1 to 45 MHz (dB) | at most 1 | 0.69 | 0.86 | 0.91 | 0.75 | 0.84 | extracted, ac |
 | IBIAS pin (V), compliance left (V) | | 2.12, 1.18 | 2.31, 0.69 | 2.16, 0.84 | 1.93, 1.67 | 2.07, 1.53 | extracted, ac |
 | X-follower phase margin (deg) | at least 45 | 56.6 | 57.2 | 55.1 | 58.4 | 56.8 | extracted ddcc, loop |
 | EN to READY (ns), worse of two wakes | at most 500 | 459.3 | 459.4 | 459.4 | 459.3 | 459.3 | extracted, wake |
@@ -74,7 +74,7 @@ and extraction of ddcc, bias, lshift, core and zapkhn, the LEF, and the power-do
 drawn macro, 4.3 nA at ff) were signed off with SIGNOFF PASS too. signoff/pending, which CI prints,
 holds the architecture's budgets that the design still misses, the rule on EN before AVDD, the level
 shifters' outputs during an AVDD ramp, the cutoff trim that is not built yet, and the layout row that
-signoff cannot run itself. The whole CI run took 19 min 58 s on 8 cores.
+signoff cannot run itself. The whole CI run took 17 min 11 s on 8 cores.
 
 ## Sign-off
 
@@ -125,7 +125,7 @@ measures them with layout/rules.py on every drawn GDS. `make test` and `make drc
 on a violation and on a missing or unreadable file.
 
 The figures below come from `signoff run signoff/zapkhn_macro.toml` and `make rules` in the CI run of
-commit acc1843 named in Results.
+commit 77b543d named in Results.
 
 | figure | value | source |
 |---|---|---|

@@ -506,8 +506,8 @@ LP fell to 17.7 fF, BP and LP to HP under 0.5 fF, HP to lpz from 33.9 to 10.6 fF
 its metal. C1 and C2 are drawn 1.6 % smaller in area than on the core alone (49.3 and 69.72 um square),
 as the plan's rule for the drawn capacitors asks (the total less the Z-node parasitics and the external
 load). In single ac runs on the extracted macro (`signoff sim signoff/zapkhn.toml ac -j 1`) the BP
-centre is then 10.93 MHz at typ, the LP cutoff 8.98 MHz at ff_cold and 13.90 MHz at ss_hot, and the
-response error 0.82 dB at ss_hot.
+centre is then 10.93 MHz at typ and the LP cutoff 8.98 MHz at ff_cold and 13.90 MHz at ss_hot, and the
+response row is met at every corner (datasheet, Electrical characteristics).
 
 ## Boost removal kicked the bias lines
 
